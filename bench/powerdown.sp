@@ -1,0 +1,20 @@
+* powerdown: current from VIN and VCTL with EN low and the clock running
+.include bench/harness.spice
+
+* EN held low all along
+ven en_source 0 0
+
+* The output starts empty and unloaded, where the off switches see the whole input.
+.ic v(vout)=0
+.save i(vvin) i(vvctl)
+.tran 0.1n 3u
+
+.control
+set num_threads=1
+run
+let i_drawn = -i(vvin) - i(vvctl)
+meas tran i_avg avg i_drawn from=2u to=3u
+let i_supplies_ua = i_avg * 1e6
+echo "i_supplies_ua = $&i_supplies_ua"
+.endc
+.end

@@ -1,0 +1,61 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, by reading and hand calculation, and a second reading of the plan added one case on the interlock. Each case below is a fault that was shown with a concrete failing condition. The last column names the bench, row or run that now covers it. Rows are those of ``signoff/hoist_pump.toml`` and its locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - The ripple, mean, efficiency and regulation rows carried samples but no corners, so they ran at tt alone although the specification sets them at every corner.
+     - high
+     - The locked rows list tt, ss_cold and ff_hot.
+     - Every ``signoff run``: the regulate bench at 5 conditions, 3 corners and 2 seeds.
+   * - 2
+     - At ff_hot, 85 C, 1.98 V with EN low and CLK at 20 MHz, a bench buffer on VCTL, the pin and wire charge and a latch clock gate on the raw clock came to about 1.1 uA before leakage, against 1 uA.
+     - high
+     - One minimum NAND2 with EN at the CLK pin feeds everything inside, and nothing else loads the pin. The bench drives CLK and EN from a rail of its own, so only VIN and VCTL are metered.
+     - Row powerdown_current at every corner, 85 C, clock running (powerdown bench).
+   * - 3
+     - EN falls just after SER rises, so the request ends in under 1 ns. At ss, -40 C, 1.62 V with 3.6 V the SER shifter can resolve after PAR has returned, and S1 with S3 shorts VIN to VOUT while S2 with S4 shorts VOUT to VSS.
+     - high
+     - The interlock reads the VIN-side gate drive back through thick-oxide devices. CKE, RUN and PRE pass latches that are open only while CLK is low, and REQ = RUN and OUTN and CCLK.
+     - Phase generator bench: EN's fall swept across one clock period, overlap charge of S1 with S3 and S2 with S4, at every corner and at 1.62 V with 3.6 V.
+   * - 4
+     - A settled pulse at 3.6 V is 47 pC (57 mV), not 36 pC, so the mean sits at 1.2285 V with no offset. With 0.35 um divider legs (3.2 mV sigma at VOUT) and a 3.75 mV comparator, a seed at 2.3 sigma passes 1.24 V.
+     - medium
+     - Charge per pulse at 3.6 V held to 40 pC by series-phase settling, with 300 uA of loop capacity kept at 3.0 V on ss_cold. Divider legs 1.41 um wide. Comparator offset target 2 mV.
+     - Rows mean_output and ripple at every corner with two seeds; pulse bench for the charge per pulse.
+   * - 5
+     - A wake time-out entered RUN without PG and then stopped the clock, so PG could never rise once the load fell.
+     - medium
+     - No time-out. An overloaded output stays in WAKE with PG low at a current that the precharge resistor limits, and wakes by itself when the load falls.
+     - Row wake_time. The sequencer testbench (EN toggled in every state, overload held and released) is listed in ``signoff/pending``.
+   * - 6
+     - The ripple and mean rows run ss_cold at 3.6 V, where the shifter's PMOS overdrive is 2.43 V against 0.68 V for its input NMOS from 1.62 V. A shifter sized at 3.0 V keeps only 1.1 to 1.4 times its margin.
+     - medium
+     - The shifters are current-limited cross-coupled stages sized at 1.62 V, 3.6 V, ss, -40 C.
+     - Phase generator bench: gap and shifter delay at that crossing, kept as rows.
+   * - 7
+     - The CPU schedule assumed 0.36 s a simulated clock period and left out the planted faults' reruns. At 2.5 times that rate the 100 us no-load run reaches the 30-minute limit of one run.
+     - medium
+     - The CPU time of each bench is recorded from the whole run and sets its ``minutes``. The sequencer stays at six flops or fewer.
+     - ``runs/cpu.csv``.
+   * - 8
+     - The input pair's channel charge and drain overlap give 3.7 to 5.8 mV of kickback at the 3 pF tap at 0.3 V of overdrive, against the 3 mV stretch row. The intermediate stage shields the latch, not the pair.
+     - medium
+     - Kickback is budgeted as (Cox W L Vov + Cgd VDD) / 3 pF, so the pair works near 0.1 V of overdrive. Offset and kickback are traded on one bench.
+     - Stretch row kickback (kickback bench).
+   * - 9
+     - The interlock cannot see a SER edge still inside its level shifter. At ss, -40 C, 1.62 V with 3.6 V, a request that ends at 6 ns lets PAR be commanded while the SER gate has not yet risen, and the SER gate then rises from 9 to 10 ns while PAR rises at 10 ns, a zero gap.
+     - high
+     - Each SER or PAR command is held until its own gate feedback confirms it, and only then may it be withdrawn, so a runt request gives a short but whole SER pulse and PAR waits for SER's confirmed fall.
+     - Phase generator bench: EN's fall swept in 0.2 ns steps, gap row at the crossing.
+
+A proposal to cut CFLY to 14 pF was not taken, because the specification sets a 20 pF flying capacitor.

@@ -1,0 +1,1 @@
+"""hoist-pump: measurement code for the converter benches."""
