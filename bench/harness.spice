@@ -9,8 +9,7 @@ rvin vin_source vin 1
 vvctl vctl_source 0 {vdd}
 rvctl vctl_source vctl 1
 
-* reference through its pin network
-vvref vref_source 0 0.8
+* reference pin network; each deck drives vref_source
 rvref vref_source vref 10k
 cvref vref 0 2p
 

@@ -3,11 +3,13 @@
 
 * EN held low all along
 ven en_source 0 0
+vvref vref_source 0 0.8
 
 * The output starts empty and unloaded, where the off switches see the whole input.
 .ic v(vout)=0
 .save i(vvin) i(vvctl)
-.tran 0.1n 3u
+.options klu
+.tran 0.1n 3u 0 0.5n
 
 .control
 set num_threads=1

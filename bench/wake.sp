@@ -3,13 +3,15 @@
 .csparam half_vdd = {vdd/2}
 
 ven en_source 0 pwl(0 0 200n 0 200.2n {vdd})
+vvref vref_source 0 0.8
 
 vload vout load 0
 iload load 0 {iload}
 
 .ic v(vout)=0
 .save v(vout) v(en)
-.tran 0.1n 8u
+.options klu
+.tran 0.1n 8u 0 0.5n
 
 .control
 set num_threads=1

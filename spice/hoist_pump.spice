@@ -8,10 +8,10 @@ xclkinv clkb VSS VSS VCTL VCTL clki sky130_fd_sc_hd__clkinv_1
 
 * blocks
 xsequencer clki EN dec cke pre run PG VCTL VSS sequencer
-xphase clki cke run pre outp outn dec cclk ser par preh VCTL VIN VSS phase_gen
+xphase clki cke run pre outp outn dec cclk ser serb par preh VCTL VIN VSS phase_gen
 xcomparator tap VREF cclk outp outn VCTL VSS comparator
 xdivider VOUT tap VSS divider
-xstage ser par VIN VOUT VSS power_stage
+xstage ser serb par VIN VOUT VSS power_stage
 xprecharge preh VIN VOUT VSS precharge
 
 * wire loads between blocks, estimates before layout
@@ -25,6 +25,7 @@ cwire_cke cke VSS 3f
 cwire_pre pre VSS 3f
 cwire_run run VSS 3f
 cwire_ser ser VSS 15f
+cwire_serb serb VSS 15f
 cwire_par par VSS 15f
 cwire_preh preh VSS 10f
 cwire_vref VREF VSS 8f

@@ -1,0 +1,169 @@
+phase generator break-before-make under an enable fall swept across one clock period
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.csparam battery = {vin}
+.csparam rail = {vdd}
+
+* supplies through 1 Ohm
+vctl_src vctl_s 0 {vdd}
+rctl vctl_s VCTL 1
+vin_src vin_s 0 {vin}
+rvin vin_s VIN 1
+vbench vbench 0 {vdd}
+
+* clock rises at 10 ns and 60 ns; EN falls at te in the second period, set per run in .control
+vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
+ven en_s 0 pwl(0 0 1n 0 1.2n {vdd} 80n {vdd} 80.2n 0)
+* sequencer stand-in: CKE and RUN high, reset 0.5 ns after EN falls
+vseq seq_s 0 pwl(0 0 1n 0 1.2n {vdd} 80.5n {vdd} 80.7n 0)
+xbclk clk_s 0 0 vbench vbench clk sky130_fd_sc_hd__buf_1
+xben en_s 0 0 vbench vbench en sky130_fd_sc_hd__buf_1
+xbcke seq_s 0 0 vbench vbench cke sky130_fd_sc_hd__buf_1
+xbrun seq_s 0 0 vbench vbench run sky130_fd_sc_hd__buf_1
+xbzero 0 0 0 vbench vbench zero sky130_fd_sc_hd__buf_1
+
+* clock gate at the pin
+xnand clk en 0 0 VCTL VCTL clkn sky130_fd_sc_hd__nand2_1
+xinv clkn 0 0 VCTL VCTL clki sky130_fd_sc_hd__clkinv_1
+
+* comparator finds the tap 10 mV low every cycle
+vsense sense 0 1.185
+xdiv sense tap 0 divider
+vref_src vref_s 0 0.8
+rref vref_s vref 10k
+cref vref 0 2p
+xcmp tap vref cclk outp outn VCTL 0 comparator
+
+xpg clki cke run zero outp outn dec cclk ser serb par preh VCTL VIN 0 phase_gen
+xpre preh VIN VOUT 0 precharge
+xstage ser serb par VIN VOUT 0 power_stage
+vout VOUT 0 1.2
+
+.ic v(xpg.ser_cmd)=0 v(xpg.par_cmd)={vdd}
+
+.control
+set num_threads=1
+save v(ser) v(serb) v(par) v(xpg.ser_go) v(xpg.ls_ser)
+save @m.xstage.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xstage.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xstage.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xstage.xm4.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+* gate levels: 0.5 V from each gate's off rail
+let on_n = 0.5
+let on_p = battery - 0.5
+let mid_ctl = rail / 2
+let mid_in = battery / 2
+
+let step = 0.2n
+let runs = 250
+let gap_min = 1
+let overlap_max = 0
+let delay_max = 0
+let failures = 0
+let j = 0
+while j < runs
+  let te = 60n + j * step
+  let te2 = te + 0.2n
+  let ts = te + 0.5n
+  let ts2 = te + 0.7n
+  let tstop = te + 45n
+  alter @ven[pwl] = [ 0 0 1n 0 1.2n $&rail $&te $&rail $&te2 0 ]
+  alter @vseq[pwl] = [ 0 0 1n 0 1.2n $&rail $&ts $&rail $&ts2 0 ]
+  tran 0.1n $&tstop
+
+  * the stage must come to rest in the parallel phase
+  let n = length(v(par)) - 1
+  let rest = 1
+  if v(par)[n] < on_p | v(ser)[n] > on_n | v(serb)[n] < on_p
+    let rest = 0
+    let failures = failures + 1
+    let gap_min = -1
+    echo "EN fall at $&te s: stage not at rest in the parallel phase"
+  end
+
+  * switch events after the second clock edge, measured only where they happen
+  let after = time gt 60n
+  let par_went = vecmin(v(par) + 100 * (1 - after)) lt on_n
+  let s2_went = vecmax(v(ser) * after) gt on_n
+  let s1_went = vecmin(v(serb) + 100 * (1 - after)) lt on_p
+  if rest & par_went & (s1_went | s2_went)
+    meas tran t_par_off when v(par)=$&on_n fall=1 from=60n
+    meas tran t_par_on when v(par)=$&on_n rise=1 from=60n
+    let ser_on = 1
+    let ser_off = 0
+    if s2_went
+      meas tran t_s2_on when v(ser)=$&on_n rise=1 from=60n
+      meas tran t_s2_off when v(ser)=$&on_n fall=1 from=60n
+      let ser_on = t_s2_on
+      let ser_off = t_s2_off
+    end
+    if s1_went
+      meas tran t_s1_on when v(serb)=$&on_p fall=1 from=60n
+      meas tran t_s1_off when v(serb)=$&on_p rise=1 from=60n
+      if t_s1_on < ser_on
+        let ser_on = t_s1_on
+      end
+      if t_s1_off > ser_off
+        let ser_off = t_s1_off
+      end
+    end
+
+    * PAR off to the first series gate on, last series gate off to PAR on
+    let gap_make = ser_on - t_par_off
+    let gap_break = t_par_on - ser_off
+    if gap_make < gap_min
+      let gap_min = gap_make
+    end
+    if gap_break < gap_min
+      let gap_min = gap_break
+    end
+    let show_make = gap_make * 1e9
+    let show_break = gap_break * 1e9
+    echo "EN fall at $&te s: gaps $&show_make ns and $&show_break ns"
+  end
+
+  * shoot-through charge, S1 with S3 and S2 with S4
+  let i1 = abs(@m.xstage.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let i2 = abs(@m.xstage.xm2.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let i3 = abs(@m.xstage.xm3.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let i4 = abs(@m.xstage.xm4.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let both13 = (i1 + i3 - abs(i1 - i3)) / 2
+  let both24 = (i2 + i4 - abs(i2 - i4)) / 2
+  let q13 = -1
+  let q24 = -1
+  meas tran q13 integ both13 from=60n
+  meas tran q24 integ both24 from=60n
+  if q13 > overlap_max
+    let overlap_max = q13
+  end
+  if q24 > overlap_max
+    let overlap_max = q24
+  end
+
+  * SER shifter delay, full pulse of the first period
+  let d_rise = -1
+  let d_fall = -1
+  meas tran d_rise trig v(xpg.ser_go) val=$&mid_ctl rise=1 targ v(xpg.ls_ser) val=$&mid_in rise=1
+  meas tran d_fall trig v(xpg.ser_go) val=$&mid_ctl fall=1 targ v(xpg.ls_ser) val=$&mid_in fall=1
+  if d_rise < 0 | d_fall < 0
+    let failures = failures + 1
+  end
+  if d_rise > delay_max
+    let delay_max = d_rise
+  end
+  if d_fall > delay_max
+    let delay_max = d_fall
+  end
+
+  destroy $curplot
+  let j = j + 1
+end
+
+let gap_ns = gap_min * 1e9
+let overlap_pc = overlap_max * 1e12
+let shifter_delay_ns = delay_max * 1e9
+echo gap_ns = $&gap_ns
+echo overlap_pc = $&overlap_pc
+echo shifter_delay_ns = $&shifter_delay_ns
+echo sweep_failures = $&failures
+.endc
+.end

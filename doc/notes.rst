@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each failure met while building the first cut, with its cause and the fix that was taken. Figures name the bench and corner that showed them, all on the schematic.
+
+Comparator
+----------
+
+Kickback of 8.1 mV at tt in the first cut
+   The tail (2/0.15) let the input pair turn fully on with its source near ground, and the first-stage nodes discharged all the way, so the pair ended each evaluation in triode with its whole channel charge on the 3 pF tap (about 24 fC). A NOR of OUTP and OUTN now drives a stop device under the clocked tail, so the first stage stops once the latch has decided, after the current-cut idea in Section III of the low-voltage double-tail dynamic comparator paper. With a weaker tail the kickback bench gives 3.5 to 5.2 mV over the corners. That still misses the 3 mV stretch row, which gates nothing.
+
+Offset sigma near 12 mV with weak intermediate devices
+   With 0.42/1 intermediate devices the latch took over while the first-stage nodes were still high, so the first stage had little gain before the decision. Stronger intermediate devices (1/0.6), a weak latch tail (0.42/0.3) and a latch length of 0.3 brought the offset bench to 2.30 mV sigma over 30 samples at tt.
+
+Delay of 6.1 ns at tt with a very weak tail
+   The latch tail fought the intermediate stage until the first-stage nodes fell. A lighter latch tail, nf = 2 on the input pair (half the drain area on the first-stage nodes) and minimum reset devices brought the delay at 1 mV to 4.45 ns at ss_cold.
+
+First decision after the operating point
+   The first decision differed by about 1.7 mV from the later ones, because the VREF pin network had not yet settled into its steady kickback pattern. The offset and delay benches judge decisions 2 to 4.
+
+Built-in offset
+   Kickback reaches the tap (3 pF behind 667 kOhm) and the VREF pin (2 pF behind 10 kOhm) differently, so the trip point sits 0.5 to 1.5 mV above zero at the tap. The output therefore regulates about 0.7 to 2.3 mV high, which the mean-output budget has to carry.
+
+Divider
+-------
+
+No resistor noise in ``.noise``
+   The kit's res_xhigh_po body is a voltage-dependent resistor, which ngspice turns into a noiseless behavioural source. The tap shows 2.5 to 3.1 uV rms where kT/C on 3 pF gives about 37 uV, and only the 136 Ohm contact heads make noise. A divider noise figure therefore cannot come from a simulation of the kit's divider. It must be estimated, and the estimate must say so.
+
+Phase generator and power stage
+-------------------------------
+
+Gap of 0.87 ns at tt
+   The feedback inverters trip near a threshold (0.6 to 0.9 V), above the 0.5 V level at which the gap is judged, and the path after them was fast. Each off confirmation (PAR into the series set, SER off into the parallel set) now passes two delay cells ANDed with the undelayed signal, so only its rising edge is late and a gate that turns back on still blocks a new command at once. The phase generator bench then gives a least gap of 1.70 ns at tt and 1.18 ns at ff_hot.
+
+Gate drive near twice its budget
+   The first taper was too strong, with the last driver stage at about half the switch's gate capacitance, and gate drive took 6.8 pJ a pulse at tt. Two-stage drivers with a fanout near 4 and S1 and S2 cut from 40 and 20 um to 20 um each bring the pulse bench to 3.2 pJ a pulse at tt.
+
+Sequencer
+---------
+
+Synthesis failed its own check
+   abc chose lpflow isolation buffers, and the Liberty cells were unknown to Yosys. The script reads the Liberty file with ``-lib`` and keeps lpflow, probe and clock-gate cells out of the mapping.
+
+A stale decision could skip the precharge
+   At the first falling edge of WAKE no decision has yet been made with CKE high, so a DEC left over from before power-down would move straight to RUN. The sequencer ignores DEC on that edge, PRE has a flop of its own so that it cannot pulse when EN resets the others, and the phase generator clears DEC while the latched CKE is low.
+
+Benches and tools
+-----------------
+
+``let`` with a comparison in ngspice control code
+   Inside ``.control``, ``let x = a > b`` redirects output to a file named ``b``. The decks use ``gt``, ``lt`` and the like.
+
+A node named like a ``.csparam``
+   A node named ``vin`` or ``vdd`` hides a ``.csparam`` of the same name in control code, so block benches name their rails otherwise.
+
+Output interpolation with a step limit
+   With ``.options interp`` and a step limit above the print step, the whole-macro run wrote corrupt samples (a 1.8 V clock source read 198 V) and then diverged. The whole-macro benches leave interpolation off and limit the step to 0.5 ns.
+
+Whole-macro CPU time
+   The first regulate run at tt took 54 s of CPU a simulated microsecond with the 0.1 ns step that a 0.1 ns print step implies, so a 25 us record would have cost 22 minutes. KLU with a 0.5 ns step limit takes 16 s a microsecond at tt.
+
+Power-down current at the noise floor
+   At tt and 85 C the power-down bench first read -0.29 nA, because the charge error of each clock edge at the default tolerances is of the same size as the leakage. The bench runs with reltol 1e-4, abstol 1e-15 and chgtol 1e-18, which gives a positive current.
