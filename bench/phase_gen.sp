@@ -27,7 +27,8 @@ xnand clk en 0 0 VCTL VCTL clkn sky130_fd_sc_hd__nand2_1
 xinv clkn 0 0 VCTL VCTL clki sky130_fd_sc_hd__clkinv_1
 
 * comparator finds the tap 10 mV low every cycle
-vsense sense 0 1.185
+vsense sense_source 0 1.185
+rsense sense_source sense 1
 xdiv sense tap 0 divider
 vref_src vref_s 0 0.8
 rref vref_s vref 10k
@@ -37,7 +38,9 @@ xcmp tap vref cclk outp outn VCTL 0 comparator
 xpg clki cke run zero outp outn dec cclk ser serb par preh VCTL VIN 0 phase_gen
 xpre preh VIN VOUT 0 precharge
 xstage ser serb par VIN VOUT 0 power_stage
-vout VOUT 0 1.2
+* output held through 1 Ohm
+vhold hold 0 1.2
+rhold hold VOUT 1
 
 .ic v(xpg.ser_cmd)=0 v(xpg.par_cmd)={vdd}
 
@@ -56,6 +59,7 @@ let mid_in = battery / 2
 let step = 0.2n
 let runs = 250
 let gap_min = 1
+let events = 0
 let overlap_max = 0
 let delay_max = 0
 let failures = 0
@@ -68,7 +72,7 @@ while j < runs
   let tstop = te + 45n
   alter @ven[pwl] = [ 0 0 1n 0 1.2n $&rail $&te $&rail $&te2 0 ]
   alter @vseq[pwl] = [ 0 0 1n 0 1.2n $&rail $&ts $&rail $&ts2 0 ]
-  tran 0.1n $&tstop
+  tran 0.1n $&tstop 0 0.25n
 
   * the stage must come to rest in the parallel phase
   let n = length(v(par)) - 1
@@ -108,6 +112,7 @@ while j < runs
     end
 
     * PAR off to the first series gate on, last series gate off to PAR on
+    let events = events + 1
     let gap_make = ser_on - t_par_off
     let gap_break = t_par_on - ser_off
     if gap_make < gap_min
@@ -161,7 +166,11 @@ end
 let gap_ns = gap_min * 1e9
 let overlap_pc = overlap_max * 1e12
 let shifter_delay_ns = delay_max * 1e9
-echo gap_ns = $&gap_ns
+* A sweep that measured no switch event has no gap to print.
+if events > 0
+  echo gap_ns = $&gap_ns
+end
+echo switch_events = $&events
 echo overlap_pc = $&overlap_pc
 echo shifter_delay_ns = $&shifter_delay_ns
 echo sweep_failures = $&failures

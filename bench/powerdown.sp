@@ -8,7 +8,10 @@ vvref vref_source 0 0.8
 * The output starts empty and unloaded, where the off switches see the whole input.
 .ic v(vout)=0
 .save i(vvin) i(vvctl)
-.options klu
+* The default tolerances leave a charge error on each clock edge as large as the leakage
+* itself (the tt, 85 C figure read -0.29 nA). These read 7.954 nA there, the same to four
+* digits as reltol 1e-5, abstol 1e-16, chgtol 1e-19.
+.options klu reltol=1e-4 abstol=1e-15 chgtol=1e-18
 .tran 0.1n 3u 0 0.5n
 
 .control

@@ -15,7 +15,7 @@ iload load 0 {iload}
 * Steps of up to 0.5 ns with KLU run about 3.5 times faster than 0.1 ns steps. Output
 * interpolation is left off, because with a step limit above the print step it corrupted the run.
 .options klu
-.tran 0.1n 20u 0 0.5n
+.tran 0.1n 16u 0 0.5n
 
 .control
 set num_threads=1

@@ -36,6 +36,9 @@ Gap of 0.87 ns at tt
 Gate drive near twice its budget
    The first taper was too strong, with the last driver stage at about half the switch's gate capacitance, and gate drive took 6.8 pJ a pulse at tt. Two-stage drivers with a fanout near 4 and S1 and S2 cut from 40 and 20 um to 20 um each bring the pulse bench to 3.2 pJ a pulse at tt.
 
+Power-down current of 1.56 uA at ss and 85 C
+   The first whole run met the power-down row at tt and ff_hot (0.008 and 0.059 uA) and missed it at ss_cold with the temperature raised to 85 C, where VCTL drew 1.56 uA with every node at its rail. Two delay cells alone (dlygate4sd3_1) drew 779 nA there against 0.16 nA at ff and 85 C. Their 0.42/0.5 pfet_01v8_hvt falls in a bin whose ss parameters turn negative at 85 C (Pclm and Dsub), which ngspice's model check would refuse and which, with the check off as signoff runs it, gives a leakage with no physical meaning. The interlock delays now use clkdlybuf4s50_1, whose devices avoid that bin, with about the same delay (0.28 ns at ff and 85 C, 0.57 ns at ss and 85 C, for each cell). The power-down bench then gives 0.0016, 0.008 and 0.059 uA at ss_cold, tt and ff_hot, all at 85 C.
+
 Sequencer
 ---------
 

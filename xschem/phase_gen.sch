@@ -118,21 +118,21 @@ C {lab_pin.sym} 440 1180 0 0 {name=l62 sig_type=std_logic lab=fb_s2}
 C {lab_pin.sym} 440 1220 0 0 {name=l63 sig_type=std_logic lab=fb_s1}
 C {lab_pin.sym} 560 1200 0 0 {name=l64 sig_type=std_logic lab=ser_on}
 T {both series gates on} 540 1250 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1000 1200 0 0 {name=xda1 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1000 1200 0 0 {name=xda1 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 960 1200 0 0 {name=l65 sig_type=std_logic lab=fb_par}
 C {lab_pin.sym} 1040 1200 0 0 {name=l66 sig_type=std_logic lab=fb_par_d1}
-T {about 0.4 ns each at ff} 1040 1250 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1500 1200 0 0 {name=xda2 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
+T {about 0.3 ns each at ff} 1040 1250 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1500 1200 0 0 {name=xda2 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1460 1200 0 0 {name=l67 sig_type=std_logic lab=fb_par_d1}
 C {lab_pin.sym} 1540 1200 0 0 {name=l68 sig_type=std_logic lab=fb_par_d2}
 C {sky130_stdcells/and2_1.sym} 2000 1200 0 0 {name=xda3 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1940 1180 0 0 {name=l69 sig_type=std_logic lab=fb_par}
 C {lab_pin.sym} 1940 1220 0 0 {name=l70 sig_type=std_logic lab=fb_par_d2}
 C {lab_pin.sym} 2060 1200 0 0 {name=l71 sig_type=std_logic lab=fb_par_late}
-C {sky130_stdcells/dlygate4sd3_1.sym} 2500 1200 0 0 {name=xdb1 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 2500 1200 0 0 {name=xdb1 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2460 1200 0 0 {name=l72 sig_type=std_logic lab=ser_off}
 C {lab_pin.sym} 2540 1200 0 0 {name=l73 sig_type=std_logic lab=ser_off_d1}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1600 0 0 {name=xdb2 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1600 0 0 {name=xdb2 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1600 0 0 {name=l74 sig_type=std_logic lab=ser_off_d1}
 C {lab_pin.sym} 40 1600 0 0 {name=l75 sig_type=std_logic lab=ser_off_d2}
 C {sky130_stdcells/and2_1.sym} 500 1600 0 0 {name=xdb3 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}

@@ -184,9 +184,9 @@ def phase_gen():
     # off confirmations delayed on the rising edge only, so the gap clears 1 ns at ff with the
     # feedback inverters tripping above 0.5 V; the falling edge must stay fast to block a new set
     for tag, sig in (("a", "fb_par"), ("b", "ser_off")):
-        sh.cell("xd%s1" % tag, "dlygate4sd3_1", {"A": sig, "X": "%s_d1" % sig},
-                "about 0.4 ns each at ff" if tag == "a" else None)
-        sh.cell("xd%s2" % tag, "dlygate4sd3_1", {"A": "%s_d1" % sig, "X": "%s_d2" % sig})
+        sh.cell("xd%s1" % tag, "clkdlybuf4s50_1", {"A": sig, "X": "%s_d1" % sig},
+                "about 0.3 ns each at ff" if tag == "a" else None)
+        sh.cell("xd%s2" % tag, "clkdlybuf4s50_1", {"A": "%s_d1" % sig, "X": "%s_d2" % sig})
         sh.cell("xd%s3" % tag, "and2_1", {"A": sig, "B": "%s_d2" % sig, "X": "%s_late" % sig})
     sh.cell("x12", "and4_1", {"A": "req", "B": "par_cmdb", "C": "fb_par_late", "D": "ser_off", "X": "ser_set"},
             "series command")
