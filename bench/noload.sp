@@ -43,6 +43,7 @@ let e_pulse_pj = e_pulse * 1e12
 let pulse_rate_khz = rate_hz * 1e-3
 let pulse_step_mv = step_v * 1e3
 let p_supplies_uw = (p_quiet + e_pulse * rate_hz) * 1e6
+echo "no-load power measured as quiet power plus one pulse at its measured rate, not over a whole pulse interval"
 echo "p_quiet_uw = $&p_quiet_uw"
 echo "e_pulse_pj = $&e_pulse_pj"
 echo "pulse_step_mv = $&pulse_step_mv"

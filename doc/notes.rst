@@ -1,19 +1,19 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and the fix that was taken. Figures name the bench and corner that showed them, all on the schematic.
+Each failure met while building the first cut, with its cause and the fix that was taken. All figures are from the schematic. Those of rows come from the CI run of commit e2fcc85 in a clean clone. The comparator_delay, pulse and precharge benches are design benches that CI does not run, and their figures come from single design runs of them.
 
 Comparator
 ----------
 
 Kickback of 8.1 mV at tt in the first cut
-   The tail (2/0.15) let the input pair turn fully on with its source near ground, and the first-stage nodes discharged all the way, so the pair ended each evaluation in triode with its whole channel charge on the 3 pF tap (about 24 fC). A NOR of OUTP and OUTN now drives a stop device under the clocked tail, so the first stage stops once the latch has decided, after the current-cut idea in Section III of the low-voltage double-tail dynamic comparator paper. With a weaker tail the kickback bench gives 3.5 to 5.2 mV over the corners. That still misses the 3 mV stretch row, which gates nothing.
+   The tail (2/0.15) let the input pair turn fully on with its source near ground, and the first-stage nodes discharged all the way, so the pair ended each evaluation in triode with its whole channel charge on the 3 pF tap (about 24 fC). A NOR of OUTP and OUTN now drives a stop device under the clocked tail, so the first stage stops once the latch has decided, after the current-cut idea in Section III of the low-voltage double-tail dynamic comparator paper. With a weaker tail the kickback bench gives 3.8 to 5.1 mV over the corners. That still misses the 3 mV stretch row, which gates nothing.
 
 Offset sigma near 12 mV with weak intermediate devices
-   With 0.42/1 intermediate devices the latch took over while the first-stage nodes were still high, so the first stage had little gain before the decision. Stronger intermediate devices (1/0.6), a weak latch tail (0.42/0.3) and a latch length of 0.3 brought the offset bench to 2.30 mV sigma over 30 samples at tt.
+   With 0.42/1 intermediate devices the latch took over while the first-stage nodes were still high, so the first stage had little gain before the decision. Stronger intermediate devices (1/0.6), a weak latch tail (0.42/0.3) and a latch length of 0.3 brought the offset bench to 2.30 mV sigma over 30 samples at tt (2.27 to 2.48 mV over the three corners).
 
 Delay of 6.1 ns at tt with a very weak tail
-   The latch tail fought the intermediate stage until the first-stage nodes fell. A lighter latch tail, nf = 2 on the input pair (half the drain area on the first-stage nodes) and minimum reset devices brought the delay at 1 mV to 4.45 ns at ss_cold.
+   The latch tail fought the intermediate stage until the first-stage nodes fell. A lighter latch tail, nf = 2 on the input pair (half the drain area on the first-stage nodes) and minimum reset devices brought the delay at 1 mV to 4.45 ns at ss_cold in a design run of the comparator_delay bench.
 
 First decision after the operating point
    The first decision differed by about 1.7 mV from the later ones, because the VREF pin network had not yet settled into its steady kickback pattern. The offset and delay benches judge decisions 2 to 4.
@@ -31,10 +31,10 @@ Phase generator and power stage
 -------------------------------
 
 Gap of 0.87 ns at tt
-   The feedback inverters trip near a threshold (0.6 to 0.9 V), above the 0.5 V level at which the gap is judged, and the path after them was fast. Each off confirmation (PAR into the series set, SER off into the parallel set) now passes two delay cells ANDed with the undelayed signal, so only its rising edge is late and a gate that turns back on still blocks a new command at once. The phase generator bench then gives a least gap of 1.70 ns at tt and 1.18 ns at ff_hot.
+   The feedback inverters trip near a threshold (0.6 to 0.9 V), above the 0.5 V level at which the gap is judged, and the path after them was fast. Each off confirmation (PAR into the series set, SER off into the parallel set) now passes two delay cells ANDed with the undelayed signal, so only its rising edge is late and a gate that turns back on still blocks a new command at once. The phase generator bench then gives a least gap of 1.60 ns at tt and 1.27 ns at ff_hot, both at 3.6 V (``runs/phase_gen_sweeps.md``).
 
 Gate drive near twice its budget
-   The first taper was too strong, with the last driver stage at about half the switch's gate capacitance, and gate drive took 6.8 pJ a pulse at tt. Two-stage drivers with a fanout near 4 and S1 and S2 cut from 40 and 20 um to 20 um each bring the pulse bench to 3.2 pJ a pulse at tt.
+   The first taper was too strong, with the last driver stage at about half the switch's gate capacitance, and gate drive took 6.8 pJ a pulse at tt. Two-stage drivers with a fanout near 4 and S1 and S2 cut from 40 and 20 um to 20 um each bring the pulse bench to 3.2 pJ a pulse at tt in a design run.
 
 Power-down current of 1.56 uA at ss and 85 C
    The first whole run met the power-down row at tt and ff_hot (0.008 and 0.059 uA) and missed it at ss_cold with the temperature raised to 85 C, where VCTL drew 1.56 uA with every node at its rail. Two delay cells alone (dlygate4sd3_1) drew 779 nA there against 0.16 nA at ff and 85 C. Their 0.42/0.5 pfet_01v8_hvt falls in a bin whose ss parameters turn negative at 85 C (Pclm and Dsub), which ngspice's model check would refuse and which, with the check off as signoff runs it, gives a leakage with no physical meaning. The interlock delays now use clkdlybuf4s50_1, whose devices avoid that bin, with about the same delay (0.28 ns at ff and 85 C, 0.57 ns at ss and 85 C, for each cell). The power-down bench then gives 0.0016, 0.008 and 0.059 uA at ss_cold, tt and ff_hot, all at 85 C.
