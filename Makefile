@@ -39,10 +39,8 @@ build/rtl/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/to_spice.py
 	yosys -q -c rtl/synth.tcl && python3 rtl/to_spice.py build/rtl/sequencer.v build/rtl/sequencer.spice
 
 # whole-macro benches
-sim: all
-	$(call SIM,regulate)
-
-ripple: all
+# make ripple is the same regulate bench, which prints ripple, mean level and efficiency
+sim ripple: all
 	$(call SIM,regulate)
 
 wake: all

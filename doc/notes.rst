@@ -39,6 +39,9 @@ Gate drive near twice its budget
 Power-down current of 1.56 uA at ss and 85 C
    The first whole run met the power-down row at tt and ff_hot (0.008 and 0.059 uA) and missed it at ss_cold with the temperature raised to 85 C, where VCTL drew 1.56 uA with every node at its rail. Two delay cells alone (dlygate4sd3_1) drew 779 nA there against 0.16 nA at ff and 85 C. Their 0.42/0.5 pfet_01v8_hvt falls in a bin whose ss parameters turn negative at 85 C (Pclm and Dsub), which ngspice's model check would refuse and which, with the check off as signoff runs it, gives a leakage with no physical meaning. The interlock delays now use clkdlybuf4s50_1, whose devices avoid that bin, with about the same delay (0.28 ns at ff and 85 C, 0.57 ns at ss and 85 C, for each cell). The power-down bench then gives 0.0016, 0.008 and 0.059 uA at ss_cold, tt and ff_hot, all at 85 C.
 
+No-load pulse that never came
+   The first no-load bench nudged the reference up 6 mV to call one pulse, and no pulse came. Every wake gives about one clock of precharge before the first decision clears PREH, which at tt lifted a 1.204 V preset to 1.224 V, above the nudged trip point. The nudge is now 30 mV around exactly one clock edge, and the pin network has decayed to 4 mV by the next edge, so one pulse is called and the next decision sees the output above the trip point again.
+
 Sequencer
 ---------
 
@@ -47,6 +50,15 @@ Synthesis failed its own check
 
 A stale decision could skip the precharge
    At the first falling edge of WAKE no decision has yet been made with CKE high, so a DEC left over from before power-down would move straight to RUN. The sequencer ignores DEC on that edge, PRE has a flop of its own so that it cannot pulse when EN resets the others, and the phase generator clears DEC while the latched CKE is low.
+
+Measurement code
+----------------
+
+Misleading error on a file with no header
+   A record whose first line held numbers was reported as having a column twice. The reader now checks for a header first and says that it is missing.
+
+Reader too heavy for a long record
+   Parsing line by line took 365 MB for 500,000 rows. The reader uses ``np.loadtxt`` and falls back to a line-by-line pass only to name a bad line.
 
 Benches and tools
 -----------------
@@ -62,6 +74,9 @@ Output interpolation with a step limit
 
 Whole-macro CPU time
    The first regulate run at tt took 54 s of CPU a simulated microsecond with the 0.1 ns step that a 0.1 ns print step implies, so a 25 us record would have cost 22 minutes. KLU with a 0.5 ns step limit takes 16 s a microsecond at tt.
+
+Phase generator sweep near the 30-minute limit
+   The 250 transients of one sweep took about 26 minutes of CPU with 0.1 ns steps, close to the time-out of one run. A 0.25 ns step limit brings a sweep to 12 to 15 minutes, and the least gap at ff_hot moved from 1.18 ns to 1.27 ns, with the interlock's delay cells changed in between.
 
 Power-down current at the noise floor
    At tt and 85 C the power-down bench first read -0.29 nA, because the charge error of each clock edge at the default tolerances is of the same size as the leakage. The bench runs with reltol 1e-4, abstol 1e-15 and chgtol 1e-18, which gives a positive current.

@@ -44,7 +44,7 @@ All figures below come from the schematic (leaf netlists from xschem, the sequen
 | shoot_through | EN fall swept, 3.6 V | at most 0.05 pC | | 2.4e-6 pC | 0.0034 pC |
 | shifter_delay | SER shifter, 3.6 V | at most 3 ns | | 0.51 ns | 0.36 ns |
 
-The two stretch rows are missed and gate nothing. The wake bench also prints the hand-over overshoot, which has no row: 52, 48 and 70 mV at tt, ss_cold and ff_hot. The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The model and sequencer rows have no bench yet and stand in `signoff/pending` with the parts not yet built (layouts, `make layout`, `make model`, `make datasheet` and three planted faults). The CPU time of each bench in that run is in `runs/cpu.csv`.
+The two stretch rows are missed and gate nothing. The wake bench also prints the hand-over overshoot, which has no row: 52, 48 and 70 mV at tt, ss_cold and ff_hot. The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The model and sequencer rows have no bench yet and stand in `signoff/pending` with the parts not yet built (layouts, `make layout`, `make model`, `make datasheet` and three planted faults). The time of each bench's runs in that run is in `runs/cpu.csv`. Every ngspice run is single-threaded, so its elapsed time stands for its CPU time.
 
 ## Running it
 
