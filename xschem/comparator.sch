@@ -4,450 +4,225 @@ K {}
 V {}
 S {}
 E {}
-T {Double-tail comparator after the low-voltage double-tail dynamic comparator paper (Section II, Fig. 3), with the first stage stopped once the latch has decided (Section III, Fig. 4)} -400 -760 0 0 0.4 0.4 {}
-T {Evaluates while CLK is high. OUTP rises when INP > INN, and both outputs are held at 0 while CLK is low.} -400 -720 0 0 0.3 0.3 {}
-T {input pair: two 5/1 instances a side, 10 um2 a side for 1.06 mV Vt sigma a device.
-nf = 2 halves the drain area on DIP and DIN.} -40 60 0 0 0.2 0.2 {}
-T {tail: weak (0.42/0.7), so the pair runs near 0.1 V of overdrive and its channel charge stays small at the tap.
-The stop device below it turns off once either output rises.} 260 160 0 0 0.2 0.2 {}
-T {reset loads: minimum width, 25 ns to restore DIP and DIN} -40 -230 0 0 0.2 0.2 {}
-T {intermediate stage: 1/0.6 holds the outputs until DIP and DIN are well down, which gives the first stage its gain,
-and still hands over early enough for the delay and the crowbar current of the latch tail. Vt sigma 4.3 mV a device.} 660 60 0 0 0.2 0.2 {}
-T {latch tail: weak, to limit the current that fights the intermediate stage early in evaluation.
-Latch devices at L = 0.3 for matching.} 1100 -380 0 0 0.2 0.2 {}
-T {wire loads below are estimates until extraction} -40 290 0 0 0.2 0.2 {}
-T {decision detector: ND falls once either output is high and stops the first stage,
-so the pair stops drawing charge from the inputs and DIP and DIN rest near 0.2 V} 1650 -400 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=INN}
-C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=CLK}
-C {devices/opin.sym} -300 -600 0 0 {name=p4 lab=OUTP}
-C {devices/opin.sym} -300 -570 0 0 {name=p5 lab=OUTN}
-C {devices/iopin.sym} -300 -540 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -300 -510 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Minp1
-L=1
-W=5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=DIP}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=CS}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 150 0 0 0 {name=Minp2
-L=1
-W=5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 170 -30 0 1 {name=l5 lab=DIP}
-C {devices/lab_pin.sym} 130 0 0 0 {name=l6 lab=INP}
-C {devices/lab_pin.sym} 170 30 0 1 {name=l7 lab=CS}
-C {devices/lab_pin.sym} 170 0 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Minn1
-L=1
-W=5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 lab=DIN}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l10 lab=INN}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l11 lab=CS}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=Minn2
-L=1
-W=5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 470 -30 0 1 {name=l13 lab=DIN}
-C {devices/lab_pin.sym} 430 0 0 0 {name=l14 lab=INN}
-C {devices/lab_pin.sym} 470 30 0 1 {name=l15 lab=CS}
-C {devices/lab_pin.sym} 470 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 220 150 0 0 {name=Mtail1
-L=0.7
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 240 120 0 1 {name=l17 lab=CS}
-C {devices/lab_pin.sym} 200 150 0 0 {name=l18 lab=CLK}
-C {devices/lab_pin.sym} 240 180 0 1 {name=l19 lab=CSX}
-C {devices/lab_pin.sym} 240 150 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=Mrstp
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l22 lab=CLK}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l23 lab=DIP}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -150 0 0 {name=Mrstn
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 470 -180 0 1 {name=l25 lab=VDD}
-C {devices/lab_pin.sym} 430 -150 0 0 {name=l26 lab=CLK}
-C {devices/lab_pin.sym} 470 -120 0 1 {name=l27 lab=DIN}
-C {devices/lab_pin.sym} 470 -150 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mip
-L=0.6
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l29 lab=OUTP}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l30 lab=DIP}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 850 0 0 0 {name=Min
-L=0.6
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 870 -30 0 1 {name=l33 lab=OUTN}
-C {devices/lab_pin.sym} 830 0 0 0 {name=l34 lab=DIN}
-C {devices/lab_pin.sym} 870 30 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 870 0 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -150 0 0 {name=Mlatp
-L=0.3
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 -180 0 1 {name=l37 lab=TL}
-C {devices/lab_pin.sym} 1080 -150 0 0 {name=l38 lab=OUTN}
-C {devices/lab_pin.sym} 1120 -120 0 1 {name=l39 lab=OUTP}
-C {devices/lab_pin.sym} 1120 -150 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 -150 0 0 {name=Mlatn
-L=0.3
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1270 -180 0 1 {name=l41 lab=TL}
-C {devices/lab_pin.sym} 1230 -150 0 0 {name=l42 lab=OUTP}
-C {devices/lab_pin.sym} 1270 -120 0 1 {name=l43 lab=OUTN}
-C {devices/lab_pin.sym} 1270 -150 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=Mlanp
-L=0.3
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=l45 lab=OUTP}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l46 lab=OUTN}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 0 0 0 {name=Mlann
-L=0.3
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1270 -30 0 1 {name=l49 lab=OUTN}
-C {devices/lab_pin.sym} 1230 0 0 0 {name=l50 lab=OUTP}
-C {devices/lab_pin.sym} 1270 30 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 1270 0 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1175 -300 0 0 {name=Mtail2
-L=0.3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1195 -330 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 1155 -300 0 0 {name=l54 lab=CLKB}
-C {devices/lab_pin.sym} 1195 -270 0 1 {name=l55 lab=TL}
-C {devices/lab_pin.sym} 1195 -300 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -150 0 0 {name=Mckp
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -180 0 1 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 1480 -150 0 0 {name=l58 lab=CLK}
-C {devices/lab_pin.sym} 1520 -120 0 1 {name=l59 lab=CLKB}
-C {devices/lab_pin.sym} 1520 -150 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mckn
-L=0.15
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l61 lab=CLKB}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l62 lab=CLK}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l64 lab=VSS}
-C {devices/capa.sym} 0 350 0 0 {name=Cwire_dip
-m=1
-value=2f
-comment="estimate"}
-C {devices/lab_pin.sym} 0 320 0 1 {name=l65 lab=DIP}
-C {devices/lab_pin.sym} 0 380 0 1 {name=l66 lab=VSS}
-C {devices/capa.sym} 100 350 0 0 {name=Cwire_din
-m=1
-value=2f
-comment="estimate"}
-C {devices/lab_pin.sym} 100 320 0 1 {name=l67 lab=DIN}
-C {devices/lab_pin.sym} 100 380 0 1 {name=l68 lab=VSS}
-C {devices/capa.sym} 200 350 0 0 {name=Cwire_cs
-m=1
-value=1f
-comment="estimate"}
-C {devices/lab_pin.sym} 200 320 0 1 {name=l69 lab=CS}
-C {devices/lab_pin.sym} 200 380 0 1 {name=l70 lab=VSS}
-C {devices/capa.sym} 300 350 0 0 {name=Cwire_outp
-m=1
-value=2f
-comment="estimate"}
-C {devices/lab_pin.sym} 300 320 0 1 {name=l71 lab=OUTP}
-C {devices/lab_pin.sym} 300 380 0 1 {name=l72 lab=VSS}
-C {devices/capa.sym} 400 350 0 0 {name=Cwire_outn
-m=1
-value=2f
-comment="estimate"}
-C {devices/lab_pin.sym} 400 320 0 1 {name=l73 lab=OUTN}
-C {devices/lab_pin.sym} 400 380 0 1 {name=l74 lab=VSS}
-C {devices/capa.sym} 500 350 0 0 {name=Cwire_tl
-m=1
-value=1f
-comment="estimate"}
-C {devices/lab_pin.sym} 500 320 0 1 {name=l75 lab=TL}
-C {devices/lab_pin.sym} 500 380 0 1 {name=l76 lab=VSS}
-C {devices/capa.sym} 600 350 0 0 {name=Cwire_clkb
-m=1
-value=1f
-comment="estimate"}
-C {devices/lab_pin.sym} 600 320 0 1 {name=l77 lab=CLKB}
-C {devices/lab_pin.sym} 600 380 0 1 {name=l78 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 220 250 0 0 {name=Mstop
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 240 220 0 1 {name=l79 lab=CSX}
-C {devices/lab_pin.sym} 200 250 0 0 {name=l80 lab=ND}
-C {devices/lab_pin.sym} 240 280 0 1 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} 240 250 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=Mnorp1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -330 0 1 {name=l83 lab=VDD}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=l84 lab=OUTP}
-C {devices/lab_pin.sym} 1720 -270 0 1 {name=l85 lab=NX}
-C {devices/lab_pin.sym} 1720 -300 0 1 {name=l86 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -150 0 0 {name=Mnorp2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -180 0 1 {name=l87 lab=NX}
-C {devices/lab_pin.sym} 1680 -150 0 0 {name=l88 lab=OUTN}
-C {devices/lab_pin.sym} 1720 -120 0 1 {name=l89 lab=ND}
-C {devices/lab_pin.sym} 1720 -150 0 1 {name=l90 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=Mnorn1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=l91 lab=ND}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l92 lab=OUTP}
-C {devices/lab_pin.sym} 1720 30 0 1 {name=l93 lab=VSS}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l94 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1850 0 0 0 {name=Mnorn2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1870 -30 0 1 {name=l95 lab=ND}
-C {devices/lab_pin.sym} 1830 0 0 0 {name=l96 lab=OUTN}
-C {devices/lab_pin.sym} 1870 30 0 1 {name=l97 lab=VSS}
-C {devices/lab_pin.sym} 1870 0 0 1 {name=l98 lab=VSS}
-C {devices/capa.sym} 700 350 0 0 {name=Cwire_nd
-m=1
-value=1f
-comment="estimate"}
-C {devices/lab_pin.sym} 700 320 0 1 {name=l99 lab=ND}
-C {devices/lab_pin.sym} 700 380 0 1 {name=l100 lab=VSS}
+T {Double-tail comparator after the low-voltage double-tail dynamic comparator paper (Section II, Fig. 3),
+with the first stage stopped once the latch has decided (Section III, Fig. 4)} -1100 -940 0 0 0.4 0.4 {}
+T {Evaluates while CLK is high. OUTP rises when INP > INN, and both outputs are held at 0 while CLK is low.} -1100 -850 0 0 0.3 0.3 {}
+T {first stage} -1000 -660 0 0 0.3 0.3 {}
+T {intermediate stage and latch} -640 -40 0 0 0.3 0.3 {}
+T {input pair: two 5/1 instances a side,
+10 um2 a side for 1.06 mV Vt sigma a device.
+nf = 2 halves the drain area on DIP and DIN.} -700 -300 0 0 0.2 0.2 {}
+T {reset loads: minimum width,
+25 ns to restore DIP and DIN} -480 -660 0 0 0.2 0.2 {}
+T {tail: weak (0.42/0.7), so the pair runs near 0.1 V
+of overdrive and its channel charge stays small at the tap.
+The stop device below it turns off once either output rises.} 140 -300 0 0 0.2 0.2 {}
+T {intermediate stage: 1/0.6 holds the
+outputs until DIP and DIN are well down,
+which gives the first stage its gain, and
+still hands over early enough for the
+delay and the crowbar current of the
+latch tail. Vt sigma 4.3 mV a device.} -700 330 0 0 0.2 0.2 {}
+T {latch tail: weak, to limit the current that fights the
+intermediate stage early in evaluation.
+Latch devices at L = 0.3 for matching.} 140 -40 0 0 0.2 0.2 {}
+T {CLKB for the latch tail} -960 220 0 0 0.2 0.2 {}
+T {decision detector: ND falls once either output is high
+and stops the first stage, so the pair stops drawing charge
+from the inputs and DIP and DIN rest near 0.2 V} 1000 300 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -700 -420 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} 700 -420 0 1 {name=p2 lab=INN}
+C {devices/ipin.sym} -960 80 0 0 {name=p3 lab=CLK}
+C {devices/opin.sym} -480 200 0 1 {name=p4 lab=OUTP}
+C {devices/opin.sym} 480 200 0 0 {name=p5 lab=OUTN}
+C {devices/iopin.sym} -1100 -700 0 1 {name=p6 lab=VDD}
+C {devices/iopin.sym} -1100 500 0 1 {name=p7 lab=VSS}
+N -1100 -700 760 -700 {lab=VDD}
+N -1100 -700 -1100 -60 {lab=VDD}
+N -1100 -60 780 -60 {lab=VDD}
+N -1100 500 1000 500 {lab=VSS}
+N -100 -130 40 -130 {lab=VSS}
+C {devices/lab_pin.sym} -100 -130 0 0 {name=l1 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -440 -420 0 0 {name=Minp1 L=1 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -420 -450 -420 -480 {lab=DIP}
+N -420 -390 -420 -360 {lab=CS}
+N -420 -420 -320 -420 {lab=VSS}
+C {devices/lab_pin.sym} -320 -420 0 1 {name=l2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -420 0 0 {name=Minp2 L=1 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -180 -390 -180 -360 {lab=CS}
+N -180 -420 -100 -420 {lab=VSS}
+C {devices/lab_pin.sym} -100 -420 0 1 {name=l3 lab=VSS}
+N -700 -420 -460 -420 {lab=INP}
+N -480 -420 -480 -330 {lab=INP}
+N -480 -330 -240 -330 {lab=INP}
+N -240 -330 -240 -420 {lab=INP}
+N -240 -420 -220 -420 {lab=INP}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -420 0 1 {name=Minn1 L=1 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 420 -450 420 -480 {lab=DIN}
+N 420 -390 420 -360 {lab=CS}
+N 420 -420 320 -420 {lab=VSS}
+C {devices/lab_pin.sym} 320 -420 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -420 0 1 {name=Minn2 L=1 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 180 -390 180 -360 {lab=CS}
+N 180 -420 100 -420 {lab=VSS}
+C {devices/lab_pin.sym} 100 -420 0 0 {name=l5 lab=VSS}
+N 700 -420 460 -420 {lab=INN}
+N 480 -420 480 -330 {lab=INN}
+N 480 -330 240 -330 {lab=INN}
+N 240 -330 240 -420 {lab=INN}
+N 240 -420 220 -420 {lab=INN}
+N -420 -360 420 -360 {lab=CS}
+C {devices/lab_wire.sym} -90 -360 0 0 {name=l6 lab=CS}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=Mtail1 L=0.7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 0 -330 0 -360 {lab=CS}
+N 0 -270 0 -230 {lab=CSX}
+C {devices/lab_wire.sym} 0 -245 0 0 {name=l7 lab=CSX}
+N -40 -300 -80 -300 {lab=CLK}
+C {devices/lab_pin.sym} -80 -300 0 0 {name=l8 lab=CLK}
+N 0 -300 20 -300 {lab=VSS}
+N 20 -300 20 -130 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -600 0 0 {name=Mrstp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -180 -630 -180 -700 {lab=VDD}
+N -180 -600 -160 -600 {lab=VDD}
+N -160 -600 -160 -700 {lab=VDD}
+N -220 -600 -260 -600 {lab=CLK}
+C {devices/lab_pin.sym} -260 -600 0 0 {name=l9 lab=CLK}
+N -180 -570 -180 -450 {lab=DIP}
+N -420 -480 -180 -480 {lab=DIP}
+C {devices/lab_wire.sym} -300 -480 0 0 {name=l10 lab=DIP}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 1 {name=Mrstn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 180 -630 180 -700 {lab=VDD}
+N 180 -600 160 -600 {lab=VDD}
+N 160 -600 160 -700 {lab=VDD}
+N 220 -600 260 -600 {lab=CLK}
+C {devices/lab_pin.sym} 260 -600 0 1 {name=l11 lab=CLK}
+N 180 -570 180 -450 {lab=DIN}
+N 180 -480 420 -480 {lab=DIN}
+C {devices/lab_wire.sym} 320 -480 0 0 {name=l12 lab=DIN}
+C {sky130_fd_pr/nfet_01v8.sym} -380 260 0 0 {name=Mip L=0.6 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -360 230 -360 200 {lab=OUTP}
+N -360 290 -360 500 {lab=VSS}
+N -360 260 -340 260 {lab=VSS}
+N -340 260 -340 500 {lab=VSS}
+N -400 260 -440 260 {lab=DIP}
+C {devices/lab_pin.sym} -440 260 0 0 {name=l13 lab=DIP}
+C {sky130_fd_pr/nfet_01v8.sym} 380 260 0 1 {name=Min L=0.6 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 360 230 360 200 {lab=OUTN}
+N 360 290 360 500 {lab=VSS}
+N 360 260 340 260 {lab=VSS}
+N 340 260 340 500 {lab=VSS}
+N 400 260 440 260 {lab=DIN}
+C {devices/lab_pin.sym} 440 260 0 1 {name=l14 lab=DIN}
+C {sky130_fd_pr/pfet_01v8.sym} -180 140 0 1 {name=Mlatp L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -200 80 -200 110 {lab=TL}
+N -200 170 -200 230 {lab=OUTP}
+N -200 140 -240 140 {lab=VDD}
+N -240 140 -240 -60 {lab=VDD}
+N -160 140 -140 140 {lab=OUTN}
+C {sky130_fd_pr/pfet_01v8.sym} 180 140 0 0 {name=Mlatn L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 200 80 200 110 {lab=TL}
+N 200 170 200 230 {lab=OUTN}
+N 200 140 240 140 {lab=VDD}
+N 240 140 240 -60 {lab=VDD}
+N 160 140 140 140 {lab=OUTP}
+C {sky130_fd_pr/nfet_01v8.sym} -180 260 0 1 {name=Mlanp L=0.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -200 290 -200 500 {lab=VSS}
+N -200 260 -240 260 {lab=VSS}
+N -240 260 -240 500 {lab=VSS}
+N -160 260 -140 260 {lab=OUTN}
+C {sky130_fd_pr/nfet_01v8.sym} 180 260 0 0 {name=Mlann L=0.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 200 290 200 500 {lab=VSS}
+N 200 260 240 260 {lab=VSS}
+N 240 260 240 500 {lab=VSS}
+N 160 260 140 260 {lab=OUTP}
+N -140 140 -140 260 {lab=OUTN}
+N 140 140 140 260 {lab=OUTP}
+N -200 180 140 180 {lab=OUTP}
+N 200 220 -140 220 {lab=OUTN}
+N -480 200 -360 200 {lab=OUTP}
+N -360 200 -200 200 {lab=OUTP}
+N 480 200 360 200 {lab=OUTN}
+N 360 200 200 200 {lab=OUTN}
+C {sky130_fd_pr/pfet_01v8.sym} -20 20 0 0 {name=Mtail2 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 0 -10 0 -60 {lab=VDD}
+N 0 20 20 20 {lab=VDD}
+N 20 20 20 -60 {lab=VDD}
+N -40 20 -80 20 {lab=CLKB}
+C {devices/lab_pin.sym} -80 20 0 0 {name=l15 lab=CLKB}
+N 0 50 0 80 {lab=TL}
+N -200 80 200 80 {lab=TL}
+C {devices/lab_wire.sym} 110 80 0 0 {name=l16 lab=TL}
+C {sky130_fd_pr/pfet_01v8.sym} -820 20 0 0 {name=Mckp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -800 -10 -800 -60 {lab=VDD}
+N -800 20 -780 20 {lab=VDD}
+N -780 20 -780 -60 {lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -820 140 0 0 {name=Mckn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -800 170 -800 500 {lab=VSS}
+N -800 140 -780 140 {lab=VSS}
+N -780 140 -780 500 {lab=VSS}
+N -800 50 -800 110 {lab=CLKB}
+N -800 80 -700 80 {lab=CLKB}
+C {devices/lab_pin.sym} -700 80 0 1 {name=l17 lab=CLKB}
+N -960 80 -880 80 {lab=CLK}
+N -880 20 -880 140 {lab=CLK}
+N -880 20 -840 20 {lab=CLK}
+N -880 140 -840 140 {lab=CLK}
+T {estimated wire loads until extraction} -500 600 0 0 0.3 0.3 {}
+C {devices/capa.sym} -480 720 0 0 {name=Cwire_dip m=1 value=2f comment="estimate"}
+C {devices/lab_pin.sym} -480 690 0 0 {name=l18 lab=DIP}
+C {devices/lab_pin.sym} -480 750 0 0 {name=l19 lab=VSS}
+C {devices/capa.sym} -340 720 0 0 {name=Cwire_din m=1 value=2f comment="estimate"}
+C {devices/lab_pin.sym} -340 690 0 0 {name=l20 lab=DIN}
+C {devices/lab_pin.sym} -340 750 0 0 {name=l21 lab=VSS}
+C {devices/capa.sym} -200 720 0 0 {name=Cwire_cs m=1 value=1f comment="estimate"}
+C {devices/lab_pin.sym} -200 690 0 0 {name=l22 lab=CS}
+C {devices/lab_pin.sym} -200 750 0 0 {name=l23 lab=VSS}
+C {devices/capa.sym} -60 720 0 0 {name=Cwire_outp m=1 value=2f comment="estimate"}
+C {devices/lab_pin.sym} -60 690 0 0 {name=l24 lab=OUTP}
+C {devices/lab_pin.sym} -60 750 0 0 {name=l25 lab=VSS}
+C {devices/capa.sym} 80 720 0 0 {name=Cwire_outn m=1 value=2f comment="estimate"}
+C {devices/lab_pin.sym} 80 690 0 0 {name=l26 lab=OUTN}
+C {devices/lab_pin.sym} 80 750 0 0 {name=l27 lab=VSS}
+C {devices/capa.sym} 220 720 0 0 {name=Cwire_tl m=1 value=1f comment="estimate"}
+C {devices/lab_pin.sym} 220 690 0 0 {name=l28 lab=TL}
+C {devices/lab_pin.sym} 220 750 0 0 {name=l29 lab=VSS}
+C {devices/capa.sym} 360 720 0 0 {name=Cwire_clkb m=1 value=1f comment="estimate"}
+C {devices/lab_pin.sym} 360 690 0 0 {name=l30 lab=CLKB}
+C {devices/lab_pin.sym} 360 750 0 0 {name=l31 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -200 0 0 {name=Mstop L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 0 -170 0 -130 {lab=VSS}
+N 0 -200 20 -200 {lab=VSS}
+N -40 -200 -80 -200 {lab=ND}
+C {devices/lab_pin.sym} -80 -200 0 0 {name=l32 lab=ND}
+C {sky130_fd_pr/pfet_01v8.sym} 720 20 0 0 {name=Mnorp1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 740 -10 740 -60 {lab=VDD}
+N 740 20 760 20 {lab=VDD}
+N 760 20 760 -60 {lab=VDD}
+N 700 20 660 20 {lab=OUTP}
+C {devices/lab_pin.sym} 660 20 0 0 {name=l33 lab=OUTP}
+N 740 50 740 90 {lab=NX}
+C {devices/lab_wire.sym} 740 70 0 0 {name=l34 lab=NX}
+C {sky130_fd_pr/pfet_01v8.sym} 720 120 0 0 {name=Mnorp2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 740 120 760 120 {lab=VDD}
+N 760 120 760 20 {lab=VDD}
+N 700 120 660 120 {lab=OUTN}
+C {devices/lab_pin.sym} 660 120 0 0 {name=l35 lab=OUTN}
+N 740 150 740 230 {lab=ND}
+N 740 200 1040 200 {lab=ND}
+C {devices/lab_pin.sym} 1040 200 0 1 {name=l36 lab=ND}
+C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=Mnorn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 740 290 740 500 {lab=VSS}
+N 740 260 760 260 {lab=VSS}
+N 760 260 760 500 {lab=VSS}
+N 700 260 660 260 {lab=OUTP}
+C {devices/lab_pin.sym} 660 260 0 0 {name=l37 lab=OUTP}
+C {sky130_fd_pr/nfet_01v8.sym} 940 260 0 0 {name=Mnorn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 960 200 960 230 {lab=ND}
+N 960 290 960 500 {lab=VSS}
+N 960 260 980 260 {lab=VSS}
+N 980 260 980 500 {lab=VSS}
+N 920 260 880 260 {lab=OUTN}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l38 lab=OUTN}
+C {devices/capa.sym} 500 720 0 0 {name=Cwire_nd m=1 value=1f comment="estimate"}
+C {devices/lab_pin.sym} 500 690 0 0 {name=l39 lab=ND}
+C {devices/lab_pin.sym} 500 750 0 0 {name=l40 lab=VSS}
