@@ -10,7 +10,7 @@ vload vout load 0
 iload load 0 {iload}
 
 .ic v(vout)=1.2
-.save v(vout) v(vin) v(vctl) i(vvin) i(vvctl) i(vload) v(xdut.ser)
+.save v(vout) v(vin) v(vctl) i(vvin) i(vvctl) i(vload) v(xdut.ser) v(xdut.xstage.bot)
 
 * Steps of up to 0.5 ns with KLU run about 3.5 times faster than 0.1 ns steps. Output
 * interpolation is left off, because with a step limit above the print step it corrupted the run.
@@ -20,6 +20,11 @@ iload load 0 {iload}
 .control
 set num_threads=1
 run
+
+* lowest flying bottom plate, kept off the drain junctions of S2 and S4
+meas tran bottom_min min v(xdut.xstage.bot) from=2u
+echo "bottom_plate_min_v = $&bottom_min"
+
 let vout = v(vout)
 let vin = v(vin)
 let i_vin = -i(vvin)

@@ -58,6 +58,42 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Each SER or PAR command is held until its own gate feedback confirms it, and only then may it be withdrawn, so a runt request gives a short but whole SER pulse and PAR waits for SER's confirmed fall.
      - Phase generator bench: EN's fall swept in 0.2 ns steps, gap row at the crossing.
 
+   * - 10
+     - Four of the six leaf sheets were typed out by a script and all six were grids of devices with a label on every pin, so no circuit could be read from them.
+     - high
+     - The script is gone. Every sheet is drawn by hand, signal from left to right, supplies at the top and ground at the bottom, each stage wired and the comparator mirrored about its centre line.
+     - netgen match of each drawn netlist against the one built from commit 4381dae (``runs/schematic_redraw.md``).
+   * - 11
+     - At ff_hot, 3.6 V, each start of the parallel phase discharges the flying capacitor into the output through S3, and the current returns from VSS through S4. The bottom plate fell to -0.397 V, close to forward-biasing the drain junctions of S2 and S4 at 85 C.
+     - medium
+     - S4 is now the stronger switch (30 um against 20 um for S3, with the same total gate width on PAR), which puts the plate at about -0.20 V.
+     - Row bottom_plate_min (at least -0.25 V) on the ripple row's runs, every corner, two seeds.
+   * - 12
+     - The hand-over from precharge to the loop overshoots by 48 to 70 mV, so after a wake the output sits above 1.24 V until the load draws the excess off.
+     - low
+     - Printed at every corner by a stretch row of our own. Bringing it under is later work.
+     - Stretch row wake_overshoot (at most 40 mV) on the wake row's runs.
+   * - 13
+     - The sequencer stopped its clock with an AND gate written in the RTL, which was glitch-free only by a timing argument and invisible to the flow as a clock gate.
+     - medium
+     - The kit's latch-based clock-gating cell (sky130_fd_sc_hd__dlclkp_1) is instantiated in the RTL.
+     - Every whole-macro bench (wake, powerdown, regulate); the sequencer testbench and flow stand in ``signoff/pending``.
+   * - 14
+     - The planted precharge fault was a text patch of the typed-out sheet and would not apply to the drawn one, which signoff counts as a failure.
+     - medium
+     - The patch is written again against the drawn sheet.
+     - signoff's faults check (powerdown_current).
+   * - 15
+     - The level shifters' input inverters are thin 0.15 um devices. Inside the thick-oxide marker they read as 5 V devices under minimum length, and the interlock's feedback inverters, which are thick, were not named.
+     - medium
+     - The marker covers every g5v0d10v5 device of the phase generator and nothing else.
+     - DRC and LVS of the phase generator (``signoff/phase_gen.toml``).
+   * - 16
+     - Extracted sweeps, new rows at new conditions and analog configurations run one after another would take CI from 34 to 55 to 80 minutes.
+     - medium
+     - New rows share existing runs, the analog configurations use single-edge decks, and the model's fault row will run the model alone.
+     - ``runs/cpu.csv`` at each landing.
+
 A proposal to cut CFLY to 14 pF was not taken, because the specification sets a 20 pF flying capacitor.
 
 Status

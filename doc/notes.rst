@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and the fix that was taken. All figures are from the schematic. Those of rows come from the CI run of commit e2fcc85 in a clean clone. The comparator_delay, pulse and precharge benches are design benches that CI does not run, and their figures come from single design runs of them.
+Each failure met while building the design, with its cause and the fix that was taken. Figures of the first cut are from the schematic, and those of its rows come from the CI run of commit e2fcc85 in a clean clone. Later notes name their own runs. The comparator_delay, pulse, precharge and divider benches are design benches that CI does not run, and their figures come from single design runs of them.
 
 Comparator
 ----------
@@ -39,6 +39,9 @@ Gate drive near twice its budget
 Power-down current of 1.56 uA at ss and 85 C
    The first whole run met the power-down row at tt and ff_hot (0.008 and 0.059 uA) and missed it at ss_cold with the temperature raised to 85 C, where VCTL drew 1.56 uA with every node at its rail. Two delay cells alone (dlygate4sd3_1) drew 779 nA there against 0.16 nA at ff and 85 C. Their 0.42/0.5 pfet_01v8_hvt falls in a bin whose ss parameters turn negative at 85 C (Pclm and Dsub), which ngspice's model check would refuse and which, with the check off as signoff runs it, gives a leakage with no physical meaning. The interlock delays now use clkdlybuf4s50_1, whose devices avoid that bin, with about the same delay (0.28 ns at ff and 85 C, 0.57 ns at ss and 85 C, for each cell). The power-down bench then gives 0.0016, 0.008 and 0.059 uA at ss_cold, tt and ff_hot, all at 85 C.
 
+Flying bottom plate at -0.40 V
+   At ff_hot, 3.6 V and 10 uA the regulate bench showed the flying capacitor's bottom plate at -0.397 V at each start of the parallel phase (two seeds, ``signoff sim`` of the regulate bench). The capacitor, charged to about 2.25 V, discharges into the output through S3 while the current returns from VSS through S4, so the plate sits at about -(V_CF - VOUT) R4 / (R3 + R4), and S4 was the weaker of the two. S4 is now 30 um and S3 20 um, both with four fingers, so the total gate width on PAR is still 50 um and its driver and the interlock timing see the same load. The same run then gave -0.197 V. At tt, 3.3 V and 100 uA the efficiency moved from 58.0 to 57.6 %, and at ss_cold, 3.0 V and 200 uA the mean output was 1.192 V, so the loop kept its capacity.
+
 No-load pulse that never came
    The first no-load bench nudged the reference up 6 mV to call one pulse, and no pulse came. Every wake gives about one clock of precharge before the first decision clears PREH, which at tt lifted a 1.204 V preset to 1.224 V, above the nudged trip point. The nudge is now 30 mV around exactly one clock edge, and the pin network has decayed to 4 mV by the next edge, so one pulse is called and the next decision sees the output above the trip point again.
 
@@ -50,6 +53,9 @@ Synthesis failed its own check
 
 A stale decision could skip the precharge
    At the first falling edge of WAKE no decision has yet been made with CKE high, so a DEC left over from before power-down would move straight to RUN. The sequencer ignores DEC on that edge, PRE has a flop of its own so that it cannot pulse when EN resets the others, and the phase generator clears DEC while the latched CKE is low.
+
+Clock stop written as an AND gate
+   The sequencer stopped its own clock with ``CLK & ~running`` in the RTL, which could not glitch only because running changes while CLK is low, and which the flow could not see as a clock gate. The RTL now instantiates the kit's latch-based gate (sky130_fd_sc_hd__dlclkp_1), whose latch holds the enable while CLK is high. The kit notes ask for the leakage of any new cell at ss and 85 C, so the power-down bench was run there (``signoff sim``, ss_cold with 85 C) and gave 0.0017 uA from both supplies, as before.
 
 Measurement code
 ----------------

@@ -4,6 +4,8 @@
 // decision that finds the tap high, sampled on a falling edge, moves to RUN, raises
 // PG and stops the sequencer's own clock until EN falls.
 
+`default_nettype none
+
 module sequencer (
   input  logic CLK,
   input  logic EN,
@@ -19,11 +21,13 @@ module sequencer (
   logic clock;
 
   // Clock stop in RUN
-  // running only changes just after a falling edge of clock, while CLK is low, so the
-  // AND below cannot glitch. When EN falls during a high phase the gate may pulse
-  // before the pin gate pulls CLK low, which is harmless because EN then holds every
-  // flop in reset.
-  assign clock = CLK & ~running;
+  // The kit's latch-based gate samples its enable while CLK is low, so the stop takes
+  // effect from the next rising edge and a change of running can never clip a pulse.
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK (CLK),
+    .GATE(~running),
+    .GCLK(clock)
+  );
 
   // Reset release
   always_ff @(posedge clock or negedge EN)
@@ -54,3 +58,5 @@ module sequencer (
   assign PG  = running;
 
 endmodule
+
+`default_nettype wire
