@@ -8,6 +8,10 @@ CONFIG = signoff/hoist_pump.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS = comparator divider phase_gen power_stage precharge
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
+LAYOUTS = comparator phase_gen
+GDS = $(LAYOUTS:%=build/layout/%.gds)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 # bench conditions; empty means the corner's own value
 CORNER ?= tt
@@ -17,7 +21,7 @@ ILOAD ?=
 AT = $(if $(VIN),--at vin=$(VIN)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ILOAD),--at iload=$(ILOAD))
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) $(AT)
 
-.PHONY: all netlist rtl sim wake ripple powerdown noload test pytest pending signoff clean
+.PHONY: all netlist rtl gds layout crossings sim wake ripple powerdown noload test pytest pending signoff clean
 
 all: netlist rtl
 
@@ -33,6 +37,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@grep -q -i '^\.subckt $* ' $@
 
 rtl: build/rtl/sequencer.spice
+
+# drawn blocks: each script writes build/layout/NAME.gds and quits
+gds: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@
+
+# DRC, LVS and extraction of each drawn block, then its picture
+layout: all
+	@for cell in $(LAYOUTS); do signoff run signoff/$$cell.toml --only drc,lvs,pex || exit 1; done
+	@mkdir -p doc/img
+	@for cell in $(LAYOUTS); do $(PYTHON_EXE) hoist_pump/layout_png.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; done
 
 build/rtl/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/to_spice.py
 	@mkdir -p build/rtl
@@ -51,6 +69,27 @@ powerdown: all
 
 noload: all
 	$(call SIM,noload)
+
+# crossings of the specification's ranges, outside CI (make -j4 crossings)
+# signoff keeps one run folder for each bench, so a bench's corners run one after another.
+CROSSINGS = runs/crossings.toml
+CROSSING_CORNERS = ss_cold_high ff_hot_low ff_passives_high ss_passives_low
+CROSSING_BENCHES = divider comparator_delay offset precharge pulse phase_gen wake regulate
+CROSS_AT_offset = --samples 30
+CROSS_AT_wake = --at vin=3.0 --at iload=100e-6
+CROSS_AT_regulate = --at vin=3.6 --at iload=10e-6
+CROSS_CORNERS_phase_gen = ff_hot_low
+
+build/crossings/%.done: all
+	@mkdir -p build/crossings
+	@for corner in $(or $(CROSS_CORNERS_$*),$(CROSSING_CORNERS)); do \
+	  log=build/crossings/$*.$$corner.log; \
+	  signoff sim $(CROSSINGS) $* --corner $$corner $(CROSS_AT_$*) > $$log 2>&1 || { tail -5 $$log; exit 1; }; \
+	done
+	@touch $@
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.done)
+	python3 runs/record_crossings.py build/crossings runs/crossings.md
 
 # tests and the whole sign-off
 pytest:
