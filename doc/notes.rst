@@ -57,6 +57,11 @@ A stale decision could skip the precharge
 Clock stop written as an AND gate
    The sequencer stopped its own clock with ``CLK & ~running`` in the RTL, which could not glitch only because running changes while CLK is low, and which the flow could not see as a clock gate. The RTL now instantiates the kit's latch-based gate (sky130_fd_sc_hd__dlclkp_1), whose latch holds the enable while CLK is high. The kit notes ask for the leakage of any new cell at ss and 85 C, so the power-down bench was run there (``signoff sim``, ss_cold with 85 C) and gave 0.0017 uA from both supplies, as before.
 
+Crossings
+---------
+
+Every block's shortest bench was run once at four crossings of the specification's ranges (``runs/crossings.md``): ss, -40 C, VCTL 1.62 V with VIN 3.6 V; ff, 85 C, VCTL 1.62 V with VIN 3.0 V; ff with resistors and capacitors high; and ss with them low. Every row held there on the schematic, so no block needed a mend and no case was added as a row. The tightest figures were the loop capacity at 3.0 V with ff and 85 C (330 uA in the pulse bench, against a design target of 300 uA) and the comparator delay at ss and -40 C (4.46 ns against 5 ns). The wake overshoot reached 70 mV at ff, 85 C and 3.0 V, which the wake_overshoot stretch row prints. The runs were made in a copy of the tree whose netlists are identical to those of commit 8c2878e, and the offset run at the first crossing was repeated with the same command once the rows were in the configuration, because it had started before them.
+
 Measurement code
 ----------------
 
