@@ -23,7 +23,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) $(AT)
 
 .PHONY: all netlist rtl gds layout crossings sim wake ripple powerdown noload test pytest pending signoff clean
 
-all: netlist rtl
+all: netlist rtl gds
 
 netlist: $(NETLISTS)
 

@@ -61,7 +61,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 10
      - Four of the six leaf sheets were typed out by a script and all six were grids of devices with a label on every pin, so no circuit could be read from them.
      - high
-     - The script is gone. Every sheet is drawn by hand, signal from left to right, supplies at the top and ground at the bottom, each stage wired and the comparator mirrored about its centre line.
+     - The script is gone. Every sheet is drawn, signal from left to right, supplies at the top and ground at the bottom, each stage wired and the comparator mirrored about its centre line.
      - netgen match of each drawn netlist against the one built from commit 4381dae (``runs/schematic_redraw.md``).
    * - 11
      - At ff_hot, 3.6 V, each start of the parallel phase discharges the flying capacitor into the output through S3, and the current returns from VSS through S4. The bottom plate fell to -0.397 V, close to forward-biasing the drain junctions of S2 and S4 at 85 C.

@@ -57,6 +57,35 @@ A stale decision could skip the precharge
 Clock stop written as an AND gate
    The sequencer stopped its own clock with ``CLK & ~running`` in the RTL, which could not glitch only because running changes while CLK is low, and which the flow could not see as a clock gate. The RTL now instantiates the kit's latch-based gate (sky130_fd_sc_hd__dlclkp_1), whose latch holds the enable while CLK is high. The kit notes ask for the leakage of any new cell at ss and 85 C, so the power-down bench was run there (``signoff sim``, ss_cold with 85 C) and gave 0.0017 uA from both supplies, as before.
 
+Layout
+------
+
+The comparator and the phase generator are drawn by ``layout/comparator.tcl`` and ``layout/phase_gen.tcl`` from the kit's device generators and standard-cell layouts, and both are signed off on their extracted netlists (``signoff/comparator.toml`` and ``signoff/phase_gen.toml``). The phase generator's placement and track tables were first typed out by a one-off script that placed devices at a fixed pitch and stacked each trunk on the lowest free track. That script is not kept, and the tables in the Tcl are now the source.
+
+Generator width is a finger's width
+   Magic's device generators take ``w`` as the width of one finger, so ``w 5 nf 2`` drew twice the schematic's input pair and LVS refused it. The scripts pass W/nf.
+
+Comparator 5.59 ns slow at ss_cold in its first floorplan
+   Tracks in side channels, risers at the block's edges and rings in first metal put about 7 fF of wiring on each first-stage node and 8.6 fF on each output. A compact floorplan (shared-source input pair with its tracks over it, the latch and reset loads stacked with short spines, guard rings in local interconnect) brought the single-edge delay to 4.80 ns at ss_cold, against 3.82 ns on the schematic without wire loads.
+
+Systematic offset of 0.9 mV from the comparator's wiring
+   The ABBA input pair mirrors onto itself, not DIP onto DIN, so the DIP, CS and DIN tracks stacked over it, together with the ND, CLKB and latch wiring above, gave DIP about 0.25 fF more to VSS and unequal coupling to the switching nets. Each fF of imbalance on the first-stage nodes moves the trip point by about 3 mV, and the nominal offset of the extracted comparator was 1.90 mV against 1.01 mV on the schematic. DIP and DIN now swap lanes twice over the pair, so each sees the same neighbours for equal lengths, ND runs over the top on both sides, and a VSS strip screens the pair from the stage above. The nominal offset is then 1.29 mV and the 30-sample mean at tt +0.82 mV against +0.65 mV on the schematic (``signoff sim`` of the offset bench). The price is capacitance between DIP and DIN, which took the single-edge delay at ss_cold from 4.80 to 4.91 ns against its 5 ns row.
+
+Kickback grew on the extracted comparator
+   The kickback bench gave 5.2, 4.7 and 6.3 mV at tt, ss_cold and ff_hot with the first extracted comparator (5.0 mV at tt after the wiring was balanced), against 4.1, 3.8 and 5.1 mV on the schematic. Giving the input pair's contacts less coverage cut the coupling from INP to DIP and CS by a third and hardly moved the figure. Removing groups of extracted capacitors showed that most of the rise comes from the slower decision, which leaves the first stage integrating longer. The stretch row stays missed and listed in ``signoff/pending``.
+
+Thick-oxide spacing in the phase generator
+   Thick NMOS guard rings at a 2.13 um pitch left the 5 V implants 0.68 um apart against 0.7 um (hvntm.2), and abutted PMOS wells of unequal height left 1.18 um gaps (nwell.2a). The pitch is 2.17 um with the rings' side contacts off, and one n-well covers each VIN group. A 5 V well under 2 um from a 1.8 V well (nwell.8) was cured by widening the gap between the groups.
+
+Switch gate trunks side by side
+   In the first phase generator floorplan the PAR and SER trunks ran together for about 100 um and coupled 8.6 fF between the switch gates. Moving the feedback inverters and leaving a free track beside the gate trunks brought it to 0.17 fF.
+
+PREH shorted to VSS
+   After the floorplan grew, the right-edge VSS strap ran over a driver's drain wire. LVS caught it, and the edge straps now follow the block's right edge.
+
+Extracted phase generator twice as slow as its schematic
+   The kit cells carry their own extracted parasitics, and the nets of the channel-routed block carry 10 to 20 fF each. At ss_cold and 3.6 V the end of a series phase (OUTN fall to the S2 gate) takes 2.86 ns against 1.31 ns, and its start 9.55 ns against 4.30 ns, so the least gap of the EN sweep grows from 2.69 to 6.10 ns and the series phase is shorter. With both blocks extracted, the mean output at ss_cold, 3.0 V and 200 uA fell from 1.192 to 1.185 V (``signoff sim``, two seeds, 1.185 to 1.198 V), still inside its row. A more compact phase generator with short local wiring would win this back and is later work.
+
 Crossings
 ---------
 
@@ -73,6 +102,15 @@ Reader too heavy for a long record
 
 Benches and tools
 -----------------
+
+netgen's verdict line
+   netgen prints "Circuits match uniquely" even when properties differ, so its output must also be searched for "Property errors were found". The redraw record was checked both ways.
+
+Global supply symbols in xschem
+   xschem's gnd.sym and vdd.sym make their net global, so the sheets draw named supplies as wired rails with pin labels.
+
+A faults run is a whole run
+   ``signoff run --only faults`` runs the whole specification on a clean copy before each fault, which is about 186 core minutes, and uses every core unless ``-j`` is given.
 
 ``let`` with a comparison in ngspice control code
    Inside ``.control``, ``let x = a > b`` redirects output to a file named ``b``. The decks use ``gt``, ``lt`` and the like.

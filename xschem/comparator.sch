@@ -167,28 +167,7 @@ N -960 80 -880 80 {lab=CLK}
 N -880 20 -880 140 {lab=CLK}
 N -880 20 -840 20 {lab=CLK}
 N -880 140 -840 140 {lab=CLK}
-T {estimated wire loads until extraction} -500 600 0 0 0.3 0.3 {}
-C {devices/capa.sym} -480 720 0 0 {name=Cwire_dip m=1 value=2f comment="estimate"}
-C {devices/lab_pin.sym} -480 690 0 0 {name=l18 lab=DIP}
-C {devices/lab_pin.sym} -480 750 0 0 {name=l19 lab=VSS}
-C {devices/capa.sym} -340 720 0 0 {name=Cwire_din m=1 value=2f comment="estimate"}
-C {devices/lab_pin.sym} -340 690 0 0 {name=l20 lab=DIN}
-C {devices/lab_pin.sym} -340 750 0 0 {name=l21 lab=VSS}
-C {devices/capa.sym} -200 720 0 0 {name=Cwire_cs m=1 value=1f comment="estimate"}
-C {devices/lab_pin.sym} -200 690 0 0 {name=l22 lab=CS}
-C {devices/lab_pin.sym} -200 750 0 0 {name=l23 lab=VSS}
-C {devices/capa.sym} -60 720 0 0 {name=Cwire_outp m=1 value=2f comment="estimate"}
-C {devices/lab_pin.sym} -60 690 0 0 {name=l24 lab=OUTP}
-C {devices/lab_pin.sym} -60 750 0 0 {name=l25 lab=VSS}
-C {devices/capa.sym} 80 720 0 0 {name=Cwire_outn m=1 value=2f comment="estimate"}
-C {devices/lab_pin.sym} 80 690 0 0 {name=l26 lab=OUTN}
-C {devices/lab_pin.sym} 80 750 0 0 {name=l27 lab=VSS}
-C {devices/capa.sym} 220 720 0 0 {name=Cwire_tl m=1 value=1f comment="estimate"}
-C {devices/lab_pin.sym} 220 690 0 0 {name=l28 lab=TL}
-C {devices/lab_pin.sym} 220 750 0 0 {name=l29 lab=VSS}
-C {devices/capa.sym} 360 720 0 0 {name=Cwire_clkb m=1 value=1f comment="estimate"}
-C {devices/lab_pin.sym} 360 690 0 0 {name=l30 lab=CLKB}
-C {devices/lab_pin.sym} 360 750 0 0 {name=l31 lab=VSS}
+T {No wire loads are drawn here. The block is simulated from its extracted layout.} -500 600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -200 0 0 {name=Mstop L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 0 -170 0 -130 {lab=VSS}
 N 0 -200 20 -200 {lab=VSS}
@@ -223,6 +202,3 @@ N 960 260 980 260 {lab=VSS}
 N 980 260 980 500 {lab=VSS}
 N 920 260 880 260 {lab=OUTN}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l38 lab=OUTN}
-C {devices/capa.sym} 500 720 0 0 {name=Cwire_nd m=1 value=1f comment="estimate"}
-C {devices/lab_pin.sym} 500 690 0 0 {name=l39 lab=ND}
-C {devices/lab_pin.sym} 500 750 0 0 {name=l40 lab=VSS}

@@ -79,11 +79,4 @@ N 400 -80 400 -140 {lab=OUT}
 N 400 -140 360 -140 {lab=OUT}
 N 320 40 440 40 {lab=OUTB}
 N 640 0 820 0 {lab=OUT}
-T {estimated wire loads until extraction} 920 -120 0 0 0.3 0.3 {}
-T {wire to the next stage} 920 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 0 0 0 {name=Cwire_out value=1f m=1}
-C {devices/lab_pin.sym} 960 -30 0 0 {name=l8 lab=OUT}
-C {devices/lab_pin.sym} 960 30 0 0 {name=l9 lab=VSS}
-C {devices/capa.sym} 1080 0 0 0 {name=Cwire_outb value=1f m=1}
-C {devices/lab_pin.sym} 1080 -30 0 0 {name=l10 lab=OUTB}
-C {devices/lab_pin.sym} 1080 30 0 0 {name=l11 lab=VSS}
+T {No wire loads are drawn here. The block is simulated from its extracted layout.} 920 -120 0 0 0.25 0.25 {}

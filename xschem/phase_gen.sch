@@ -145,17 +145,7 @@ N -520 0 -480 0 {lab=PAR}
 N -560 -100 -520 -100 {lab=PAR}
 C {devices/lab_pin.sym} -560 -100 0 0 {name=l20 lab=PAR}
 
-T {estimated wire loads until extraction} 1120 300 0 0 0.3 0.3 {}
-T {feedback wires from the S1, S2 and S3/S4 drivers} 1120 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 440 0 0 {name=Cwire_fb_s1 value=5f m=1}
-C {devices/lab_pin.sym} 1160 410 0 0 {name=l21 lab=SERB}
-C {devices/lab_pin.sym} 1160 470 0 0 {name=l22 lab=VSS}
-C {devices/capa.sym} 1300 440 0 0 {name=Cwire_fb_s2 value=5f m=1}
-C {devices/lab_pin.sym} 1300 410 0 0 {name=l23 lab=SER}
-C {devices/lab_pin.sym} 1300 470 0 0 {name=l24 lab=VSS}
-C {devices/capa.sym} 1440 440 0 0 {name=Cwire_fb_par value=5f m=1}
-C {devices/lab_pin.sym} 1440 410 0 0 {name=l25 lab=PAR}
-C {devices/lab_pin.sym} 1440 470 0 0 {name=l26 lab=VSS}
+T {No wire loads are drawn here. The block is simulated from its extracted layout.} 1120 300 0 0 0.25 0.25 {}
 
 T {both series gates off} -1040 220 0 0 0.2 0.2 {}
 T {both series gates on} -1040 490 0 0 0.2 0.2 {}

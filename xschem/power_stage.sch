@@ -7,7 +7,7 @@ E {}
 T {2:1 series-parallel power stage} -300 -440 0 0 0.4 0.4 {}
 T {S1, series phase} -200 -290 0 0 0.2 0.2 {}
 T {S4, parallel phase. Stronger than S3, so the bottom
-plate stays above -0.25 V while CFLY dumps into VOUT} -200 150 0 0 0.2 0.2 {}
+plate stays above -0.25 V while CFLY dumps into VOUT} -330 110 0 0 0.2 0.2 {}
 T {S3, parallel phase} 480 -150 0 0 0.2 0.2 {}
 T {S2, series phase} 480 80 0 0 0.2 0.2 {}
 T {flying capacitor, 10 units of 2 pF,

@@ -1,0 +1,71 @@
+phase generator single series edge, OUTN rise to the S2 gate
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.csparam rail = {vdd}
+
+* supplies through 1 Ohm
+vctl_src vctl_s 0 {vdd}
+rctl vctl_s VCTL 1
+vin_src vin_s 0 {vin}
+rvin vin_s VIN 1
+vbench vbench 0 {vdd}
+
+* controls through kit buffers on the bench rail, 200 ps edges
+* CKE and RUN rise at 1 ns and the clock at 10 ns and 60 ns. OUTN answers the
+* second edge 0.5 ns later and returns to zero with the clock, as the comparator does.
+vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
+vcke cke_s 0 pwl(0 0 1n 0 1.2n {vdd})
+voutn outn_s 0 pwl(0 0 60.5n 0 60.7n {vdd} 85n {vdd} 85.2n 0)
+xbclk clk_s 0 0 vbench vbench clk sky130_fd_sc_hd__buf_1
+xbcke cke_s 0 0 vbench vbench cke sky130_fd_sc_hd__buf_1
+xbrun cke_s 0 0 vbench vbench run sky130_fd_sc_hd__buf_1
+xboutn outn_s 0 0 vbench vbench outn sky130_fd_sc_hd__buf_1
+xboutp 0 0 0 vbench vbench outp sky130_fd_sc_hd__buf_1
+xbpre 0 0 0 vbench vbench pre sky130_fd_sc_hd__buf_1
+
+xpg clk cke run pre outp outn dec cclk ser serb par preh VCTL VIN 0 phase_gen
+
+* next stage as kit devices: the power stage's four switches with its flying capacitor,
+* and the precharge gate driver with the switch gate it drives. Sizes follow power_stage.sch
+* and precharge.sch, so a change there must be made here too.
+xs1 top serb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xs2 bot ser VOUT 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xs3 top par VOUT 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xs4 bot par 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xcfly1 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xcfly2 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xcfly3 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xcfly4 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xcfly5 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xcfly6 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xcfly7 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xcfly8 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xcfly9 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xcfly10 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+xpren pgate preh 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprep pgate preh VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpresw VIN pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+
+* output held through 1 Ohm
+vhold hold 0 1.2
+rhold hold VOUT 1
+
+.ic v(xpg.ser_cmd)=0 v(xpg.par_cmd)={vdd}
+
+.control
+set num_threads=1
+save v(outn) v(ser)
+tran 0.05n 100n 0 0.1n
+let mid = rail / 2
+
+* series phase end: OUTN fall through the clear, the SER shifter and its driver
+meas tran ser_delay trig v(outn) val=$&mid fall=1 targ v(ser) val=0.5 fall=1
+let ser_delay_ns = ser_delay * 1e9
+echo ser_delay_ns = $&ser_delay_ns
+
+* series phase start, which also waits for PAR to fall and for the interlock delay
+meas tran ser_start trig v(outn) val=$&mid rise=1 targ v(ser) val=0.5 rise=1
+let ser_start_ns = ser_start * 1e9
+echo ser_start_ns = $&ser_start_ns
+.endc
+.end
