@@ -1,6 +1,6 @@
 # Leaf schematic redraw
 
-The six leaf sheets (comparator, divider, level_shifter, phase_gen, power_stage and precharge) were redrawn by hand with no change to the circuit. On 2026-12-25 the netlists that `make netlist` builds from the redrawn sheets were compared with the netlists that the same command built at commit 4381dae (kept outside the project as OLD), cell by cell, with netgen and the kit's setup file:
+The six leaf sheets (comparator, divider, level_shifter, phase_gen, power_stage and precharge) were drawn again, each sheet written directly rather than typed out by a script, with no change to the circuit. On 2026-12-25 the netlists that `make netlist` builds from the redrawn sheets were compared with the netlists that the same command built at commit 4381dae (kept outside the project as OLD), cell by cell, with netgen and the kit's setup file:
 
 ```
 netgen -batch lvs "build/xschem/CELL.spice CELL" "OLD/CELL.spice CELL" \
