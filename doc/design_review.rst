@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reading and hand calculation, and a second reading of the plan added one case on the interlock. Each case below is a fault that was shown with a concrete failing condition. The last column names the bench, row or run that now covers it. Rows are those of ``signoff/hoist_pump.toml`` and its locked limits.
+The plan was reviewed against the specification before any circuit was drawn, by reading and hand calculation, and a second reading of the plan added one case on the interlock. Cases 10 to 16 come from a review of the first whole macro, made by reading its netlists, benches and measurement code and by a clean-clone CI run, and from a reading of the planned next work. Each case below is a fault that was shown with a concrete failing condition. The last column names the bench, row or run that now covers it. Rows are those of ``signoff/hoist_pump.toml`` and its locked limits.
 
 .. list-table::
    :header-rows: 1

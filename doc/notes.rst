@@ -83,6 +83,9 @@ Switch gate trunks side by side
 PREH shorted to VSS
    After the floorplan grew, the right-edge VSS strap ran over a driver's drain wire. LVS caught it, and the edge straps now follow the block's right edge.
 
+Efficiency under 50 % with the blocks extracted
+   The first clean-clone CI run with both blocks extracted (commit f62a852) missed the efficiency row: 49.4 % at ff_hot and 49.5 % at ss_cold, against 57.9 % on the schematic at tt. At tt the VCTL power had risen from 12.3 to 22.3 uW and the VIN power by 13.4 uW at the same output power. The pulse bench put the phase generator's VIN energy at 5.49 pJ a pulse against 2.95 pJ on its schematic, each pulse carried 7 % less charge because the slower interlock shortened the series phase, and the extracted comparator took 0.356 pJ a clock against 0.245 pJ. Most of the phase generator's load was coupling between neighbouring trunks 0.8 um apart in the shared channel, and between each device's gate and drain branches, often between nets switching in opposite directions, because every net, even one local to a cluster, went up to the channel. Nets local to a cluster now run on low tracks at twice the pitch over their own cluster, ordered so that one net of each gate and drain pair sits low. The feedback inverters sit beside the SER drivers, and SER runs along the bottom edge. SER fell from 20.2 to 11.1 fF, PREH from 20.0 to 6.3 fF and the wiring as a whole by about a fifth. The efficiency then came to 50.7 to 51.8 % at ss_cold, 53.0 to 53.5 % at tt and 50.9 to 51.1 % at ff_hot (``signoff sim`` of the regulate bench, two seeds), and the least gap of the EN sweep at ff_hot to 2.37 ns.
+
 Extracted phase generator twice as slow as its schematic
    The kit cells carry their own extracted parasitics, and the nets of the channel-routed block carry 10 to 20 fF each. At ss_cold and 3.6 V the end of a series phase (OUTN fall to the S2 gate) takes 2.86 ns against 1.31 ns, and its start 9.55 ns against 4.30 ns, so the least gap of the EN sweep grows from 2.69 to 6.10 ns and the series phase is shorter. With both blocks extracted, the mean output at ss_cold, 3.0 V and 200 uA fell from 1.192 to 1.185 V (``signoff sim``, two seeds, 1.185 to 1.198 V), still inside its row. A more compact phase generator with short local wiring would win this back and is later work.
 

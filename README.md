@@ -48,11 +48,13 @@ The two stretch rows are missed and gate nothing. The wake bench also prints the
 
 ## Running it
 
-The project needs ngspice, xschem, Yosys, Icarus, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, and `signoff`, the sign-off tool that judges every row. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, and `signoff`, the sign-off tool that judges every row. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
-make sim      # builds the netlists and runs the whole macro at tt (regulate bench)
-make test     # pytest, the pending list, then signoff run on every configuration in signoff/
+make sim        # builds the netlists and layouts and runs the whole macro at tt (regulate bench)
+make layout     # draws the comparator and phase generator, DRC, LVS and extraction, and their pictures
+make crossings  # every block's shortest bench at the crossings of the ranges (make -j4; outside CI)
+make test       # pytest, the pending list, then signoff run on every configuration in signoff/
 ```
 
 `make sim`, `make wake` and `make ripple` take `CORNER` (tt, ss_cold, ff_hot) and `VIN`, `TEMP` and `ILOAD`, each of which defaults to the corner's own value, for example `make wake CORNER=ss_cold VIN=3.0 ILOAD=100e-6`. `.ci/run` installs what the project uses and runs `make test`.
@@ -60,11 +62,12 @@ make test     # pytest, the pending list, then signoff run on every configuratio
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics (comparator, divider, phase_gen with its level shifter, power_stage, precharge) |
+| `layout/` | Magic scripts of the comparator and the phase generator |
 | `spice/` | the hand-written top level |
 | `rtl/` | the sequencer and its synthesis to kit cells |
 | `bench/` | ngspice decks, one for each figure |
-| `hoist_pump/` | measurement code for the regulate bench |
+| `hoist_pump/` | measurement code for the regulate bench, and the layout pictures |
 | `tests/` | pytest cases on synthetic waveforms, and the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
-| `runs/` | recorded CPU times and sweeps too long for CI |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes and the layout pictures |
+| `runs/` | recorded CPU times, the crossings, the schematic redraw and sweeps too long for CI |
