@@ -1,6 +1,6 @@
 # hoist-pump
 
-hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200 uA from a 3.0 to 3.6 V battery. It is a 2:1 series-parallel switched-capacitor converter with a 20 pF flying capacitor and an 800 pF output capacitor. A clocked double-tail comparator compares a tap of a 3 MOhm divider on the output with the 0.8 V reference, and at each rising clock edge where the tap is low the stage makes one charge-transfer pulse (pulse-frequency modulation). A current-limited precharge path brings an empty output up on wake, and a small synthesised sequencer steps the macro between power-down, wake and run. The comparator's intermediate stage keeps the latch's kickback off the high-impedance divider.
+hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200 uA from a 3.0 to 3.6 V battery. It is a 2:1 series-parallel switched-capacitor converter with a 20 pF flying capacitor and an 800 pF output capacitor. A clocked double-tail comparator compares a tap of a 3 MOhm divider on the output with the 0.8 V reference, and at each rising clock edge where the tap is low the stage makes one charge-transfer pulse (pulse-frequency modulation). A current-limited precharge path brings an empty output up on wake, and a small synthesised sequencer steps the macro between power-down, wake and run. The comparator's intermediate stage keeps the latch's kickback off the high-impedance divider. The comparator and the phase generator are laid out in Magic and simulated from their extracted layouts.
 
 ```
  VIN 3.0-3.6 V ─────┬──────────────────────┬───────────────────────────┐
@@ -25,26 +25,41 @@ hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200
 
 ## Results
 
-All figures below come from the schematic (leaf netlists from xschem, the sequencer as synthesised kit cells, estimated wire loads), in the CI run of commit e2fcc85 in a clean clone on 2026-12-25 (`signoff run signoff/hoist_pump.toml`, verdict SIGNOFF OPEN, 33.8 minutes on 8 cores). None comes from an extracted layout or from the model, because neither exists yet. Where a row has two mismatch seeds, the worse of the two is given. tt is 1.8 V, 3.3 V, 25 C; ss_cold is 1.62 V, 3.0 V, -40 C; ff_hot is 1.98 V, 3.6 V, 85 C, each with the input voltage and load that the row sets.
+All figures below come from the CI run of commit 1b6afb5 in a clean clone on 2026-12-25 (`make test`: SIGNOFF PASS for `signoff/comparator.toml` and `signoff/phase_gen.toml`, SIGNOFF OPEN for `signoff/hoist_pump.toml`, 35.3 minutes on 8 cores). The comparator and the phase generator are simulated from their extracted layouts (capacitance only) in every bench that uses them. The divider, power stage and precharge are simulated from their schematics with estimated wire loads, and the sequencer as synthesised kit cells. signoff calls such a run "schematic", because not every block in it is extracted. No figure comes from a model, because none exists yet. Where a row has two mismatch seeds, the range over both is given. tt is 1.8 V, 3.3 V, 25 C; ss_cold is 1.62 V, 3.0 V, -40 C; ff_hot is 1.98 V, 3.6 V, 85 C, each with the input voltage and load that the row sets.
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| wake_time | 3.0 V, 100 uA | at most 6 us | 1.73 us | 2.15 us | 1.36 us |
-| ripple | 3.6 V, 10 uA | at most 80 mV | 47.3 mV | 43.3 mV | 49.6 mV |
-| mean_output | 3.0 and 3.6 V, 10 and 200 uA | 1.16 to 1.24 V | 1.196 to 1.225 V | 1.196 to 1.224 V | 1.195 to 1.227 V |
-| efficiency | 3.3 V, 100 uA, control rail counted | at least 50 % | 58.0 % | 59.5 % | 55.3 % |
-| offset_sigma | 0.8 V common mode, 30 samples | at most 4 mV | 2.30 mV | 2.48 mV | 2.27 mV |
+| wake_time | 3.0 V, 100 uA | at most 6 us | 1.73 us | 2.16 us | 1.36 us |
+| ripple | 3.6 V, 10 uA | at most 80 mV | 42.8 to 43.3 mV | 30.1 to 30.3 mV | 45.3 to 45.8 mV |
+| mean_output | 3.0 and 3.6 V, 10 and 200 uA | 1.16 to 1.24 V | 1.185 to 1.217 V | 1.184 to 1.212 V | 1.185 to 1.217 V |
+| efficiency | 3.3 V, 100 uA, control rail counted | at least 50 % | 53.0 to 53.5 % | 50.7 to 51.8 % | 50.9 to 51.1 % |
+| offset_sigma | 0.8 V common mode, 30 samples, extracted comparator | at most 4 mV | 2.08 mV | 2.27 mV | 2.03 mV |
 | powerdown_current | EN low, clock running, 85 C | at most 1 uA | 0.008 uA | 0.002 uA | 0.059 uA |
-| noload_power | no load | at most 30 uW (tt) | 9.6 uW | 7.1 uW | 12.9 uW |
-| regulates_typical | 3.3 V, 100 uA | 1.16 to 1.24 V | 1.207 to 1.214 V | | |
-| regulates | 3.3 V, 100 uA | 1.16 to 1.24 V | 1.207 to 1.214 V | 1.207 to 1.214 V | 1.204 to 1.213 V |
-| kickback (stretch) | tap, comparator clocked | at most 3 mV | 4.1 mV | 3.8 mV | 5.1 mV |
-| efficiency_stretch | 3.3 V, 100 uA | at least 60 % | 58.0 % | 59.5 % | 55.3 % |
-| break_before_make_gap | EN fall swept, 3.6 V | at least 1 ns | | 2.69 ns | 1.27 ns |
-| shoot_through | EN fall swept, 3.6 V | at most 0.05 pC | | 2.4e-6 pC | 0.0034 pC |
-| shifter_delay | SER shifter, 3.6 V | at most 3 ns | | 0.51 ns | 0.36 ns |
+| noload_power | no load | at most 30 uW (tt) | 14.5 uW | 11.3 uW | 19.1 uW |
+| regulates_typical | 3.3 V, 100 uA | 1.16 to 1.24 V | 1.199 to 1.205 V | | |
+| regulates | 3.3 V, 100 uA | 1.16 to 1.24 V | 1.199 to 1.205 V | 1.194 to 1.204 V | 1.197 to 1.205 V |
+| bottom_plate_min (own) | 3.6 V, 10 uA | at least -0.25 V | -0.179 V | -0.152 V | -0.192 V |
+| break_before_make_gap (own) | EN fall swept, 3.6 V | at least 1 ns | | 5.58 ns | 2.37 ns |
+| shoot_through (own) | EN fall swept, 3.6 V | at most 0.05 pC | | 4.2e-9 pC | 0.00016 pC |
+| shifter_delay (own) | SER shifter, 3.6 V | at most 3 ns | | 0.96 ns | 0.62 ns |
+| kickback (stretch) | tap, comparator clocked, extracted comparator | at most 3 mV | 5.0 mV | 4.7 mV | 6.0 mV |
+| efficiency_stretch | 3.3 V, 100 uA | at least 60 % | 53.0 to 53.5 % | 50.7 to 51.8 % | 50.9 to 51.1 % |
+| wake_overshoot (own stretch) | 3.0 V, 100 uA | at most 40 mV | 52.6 mV | 43.4 mV | 42.9 mV |
 
-The two stretch rows are missed and gate nothing. The wake bench also prints the hand-over overshoot, which has no row: 52, 48 and 70 mV at tt, ss_cold and ff_hot. The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The model and sequencer rows have no bench yet and stand in `signoff/pending` with the parts not yet built (layouts, `make layout`, `make model`, `make datasheet` and three planted faults). The time of each bench's runs in that run is in `runs/cpu.csv`. Every ngspice run is single-threaded, so its elapsed time stands for its CPU time.
+The drawn blocks are judged alone in their own configurations, on their extracted netlists:
+
+| Block | Row | Limit | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|
+| comparator | decision_delay, clock pin to output at 5 mV | at most 5 ns | 3.95 ns | 4.91 ns | 3.47 ns | 487 um2 |
+| phase_gen | ser_delay, OUTN fall to the S2 gate at 3.6 V | at most 5 ns | 1.73 ns | 2.43 ns | 1.42 ns | 4680 um2 |
+
+Both are DRC clean in Magic's rules and KLayout's deck and match their schematics in LVS. A planted slip in the comparator's latch wiring (`tests/faults/comparator_latch_cross.patch`) is caught by LVS, and the planted precharge gate fault by the power-down row.
+
+The three stretch rows are missed and gate nothing, and they stand in `signoff/pending` with their figures. Extraction cost efficiency: on the schematic the efficiency row gave 57.6 % at tt, and with both blocks extracted it is 53.0 %, mostly the phase generator's wiring (see `doc/notes.rst`). The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The model and sequencer rows have no bench yet and stand in `signoff/pending` with the parts not yet built (`make model`, `make datasheet` and two planted faults). The time of each bench's runs is in `runs/cpu.csv` (195 core minutes). Every figure of every block's shortest bench at the four crossings of the specification's ranges is in `runs/crossings.md` (schematic, all rows met), and the check that the drawn sheets match the earlier netlists is in `runs/schematic_redraw.md`.
+
+| Comparator | Phase generator |
+|---|---|
+| ![comparator layout](doc/img/comparator.png) | ![phase generator layout](doc/img/phase_gen.png) |
 
 ## Running it
 
