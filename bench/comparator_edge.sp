@@ -4,6 +4,7 @@
 
 .param overdrive = 5m
 .csparam vdd_ctl = {vdd}
+.csparam tap_below = {0.8 - overdrive}
 
 * supplies
 vctl ctl_src 0 {vdd}
@@ -47,7 +48,7 @@ setplot const
 destroy all
 
 * tap below the reference: OUTN wins
-alter @vtap[dc] = 0.795
+alter @vtap[dc] = $&tap_below
 tran 10p 15n
 meas tran tn trig v(clk) val=vhalf rise=1 targ v(outn) val=vhalf rise=1
 meas tran outp_peak max v(outp) from=5n to=15n

@@ -1,4 +1,4 @@
-phase generator single series edge, OUTN rise to the S2 gate
+phase generator single series pulse, OUTN edges to the S2 gate
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .csparam rail = {vdd}

@@ -40,7 +40,7 @@ Power-down current of 1.56 uA at ss and 85 C
    The first whole run met the power-down row at tt and ff_hot (0.008 and 0.059 uA) and missed it at ss_cold with the temperature raised to 85 C, where VCTL drew 1.56 uA with every node at its rail. Two delay cells alone (dlygate4sd3_1) drew 779 nA there against 0.16 nA at ff and 85 C. Their 0.42/0.5 pfet_01v8_hvt falls in a bin whose ss parameters turn negative at 85 C (Pclm and Dsub), which ngspice's model check would refuse and which, with the check off as signoff runs it, gives a leakage with no physical meaning. The interlock delays now use clkdlybuf4s50_1, whose devices avoid that bin, with about the same delay (0.28 ns at ff and 85 C, 0.57 ns at ss and 85 C, for each cell). The power-down bench then gives 0.0016, 0.008 and 0.059 uA at ss_cold, tt and ff_hot, all at 85 C.
 
 Flying bottom plate at -0.40 V
-   At ff_hot, 3.6 V and 10 uA the regulate bench showed the flying capacitor's bottom plate at -0.397 V at each start of the parallel phase (two seeds, ``signoff sim`` of the regulate bench). The capacitor, charged to about 2.25 V, discharges into the output through S3 while the current returns from VSS through S4, so the plate sits at about -(V_CF - VOUT) R4 / (R3 + R4), and S4 was the weaker of the two. S4 is now 30 um and S3 20 um, both with four fingers, so the total gate width on PAR is still 50 um and its driver and the interlock timing see the same load. The same run then gave -0.197 V. At tt, 3.3 V and 100 uA the efficiency moved from 58.0 to 57.6 %, and at ss_cold, 3.0 V and 200 uA the mean output was 1.192 V, so the loop kept its capacity.
+   At ff_hot, 3.6 V and 10 uA the regulate bench showed the flying capacitor's bottom plate at -0.397 V at each start of the parallel phase (two seeds, ``signoff sim`` of the regulate bench on the circuit of commit 4381dae, schematic). The capacitor, charged to about 2.25 V, discharges into the output through S3 while the current returns from VSS through S4, so the plate sits at about -(V_CF - VOUT) R4 / (R3 + R4), and S4 was the weaker of the two. S4 is now 30 um and S3 20 um, both with four fingers, so the total gate width on PAR is still 50 um and its driver and the interlock timing see the same load. The same run on the circuit of commit 502f11e then gave -0.197 V. At tt, 3.3 V and 100 uA the efficiency moved from 58.0 to 57.6 %, and at ss_cold, 3.0 V and 200 uA the mean output was 1.192 V, so the loop kept its capacity.
 
 No-load pulse that never came
    The first no-load bench nudged the reference up 6 mV to call one pulse, and no pulse came. Every wake gives about one clock of precharge before the first decision clears PREH, which at tt lifted a 1.204 V preset to 1.224 V, above the nudged trip point. The nudge is now 30 mV around exactly one clock edge, and the pin network has decayed to 4 mV by the next edge, so one pulse is called and the next decision sees the output above the trip point again.
@@ -66,7 +66,7 @@ Generator width is a finger's width
    Magic's device generators take ``w`` as the width of one finger, so ``w 5 nf 2`` drew twice the schematic's input pair and LVS refused it. The scripts pass W/nf.
 
 Comparator 5.59 ns slow at ss_cold in its first floorplan
-   Tracks in side channels, risers at the block's edges and rings in first metal put about 7 fF of wiring on each first-stage node and 8.6 fF on each output. A compact floorplan (shared-source input pair with its tracks over it, the latch and reset loads stacked with short spines, guard rings in local interconnect) brought the single-edge delay to 4.80 ns at ss_cold, against 3.82 ns on the schematic without wire loads.
+   Tracks in side channels, risers at the block's edges and rings in first metal put about 7 fF of wiring on each first-stage node and 8.6 fF on each output. A compact floorplan (shared-source input pair with its tracks over it, the latch and reset loads stacked with short spines, guard rings in local interconnect) brought the single-edge delay to 4.80 ns at ss_cold, against 3.82 ns on the schematic without wire loads (design runs of ``signoff/comparator.toml`` while drawing).
 
 Systematic offset of 0.9 mV from the comparator's wiring
    The ABBA input pair mirrors onto itself, not DIP onto DIN, so the DIP, CS and DIN tracks stacked over it, together with the ND, CLKB and latch wiring above, gave DIP about 0.25 fF more to VSS and unequal coupling to the switching nets. Each fF of imbalance on the first-stage nodes moves the trip point by about 3 mV, and the nominal offset of the extracted comparator was 1.90 mV against 1.01 mV on the schematic. DIP and DIN now swap lanes twice over the pair, so each sees the same neighbours for equal lengths, ND runs over the top on both sides, and a VSS strip screens the pair from the stage above. The nominal offset is then 1.29 mV and the 30-sample mean at tt +0.82 mV against +0.65 mV on the schematic (``signoff sim`` of the offset bench). The price is capacitance between DIP and DIN, which took the single-edge delay at ss_cold from 4.80 to 4.91 ns against its 5 ns row.
@@ -84,15 +84,15 @@ PREH shorted to VSS
    After the floorplan grew, the right-edge VSS strap ran over a driver's drain wire. LVS caught it, and the edge straps now follow the block's right edge.
 
 Efficiency under 50 % with the blocks extracted
-   The first clean-clone CI run with both blocks extracted (commit f62a852) missed the efficiency row: 49.4 % at ff_hot and 49.5 % at ss_cold, against 57.9 % on the schematic at tt. At tt the VCTL power had risen from 12.3 to 22.3 uW and the VIN power by 13.4 uW at the same output power. The pulse bench put the phase generator's VIN energy at 5.49 pJ a pulse against 2.95 pJ on its schematic, each pulse carried 7 % less charge because the slower interlock shortened the series phase, and the extracted comparator took 0.356 pJ a clock against 0.245 pJ. Most of the phase generator's load was coupling between neighbouring trunks 0.8 um apart in the shared channel, and between each device's gate and drain branches, often between nets switching in opposite directions, because every net, even one local to a cluster, went up to the channel. Nets local to a cluster now run on low tracks at twice the pitch over their own cluster, ordered so that one net of each gate and drain pair sits low. The feedback inverters sit beside the SER drivers, and SER runs along the bottom edge. SER fell from 20.2 to 11.1 fF, PREH from 20.0 to 6.3 fF and the wiring as a whole by about a fifth. The efficiency then came to 50.7 to 51.8 % at ss_cold, 53.0 to 53.5 % at tt and 50.9 to 51.1 % at ff_hot (``signoff sim`` of the regulate bench, two seeds), and the least gap of the EN sweep at ff_hot to 2.37 ns.
+   The first clean-clone CI run with both blocks extracted (commit f62a852) missed the efficiency row: 49.4 % at ff_hot and 49.5 % at ss_cold, against 57.6 to 57.8 % at tt in a ``signoff sim`` of the regulate bench on the schematic of commit 502f11e. Splitting the supply power in the two runs' records, at tt the VCTL power had risen from 12.3 to 22.3 uW and the VIN power by 13.4 uW at the same output power. The pulse bench put the phase generator's VIN energy at 5.49 pJ a pulse against 2.95 pJ on its schematic, each pulse carried 7 % less charge because the slower interlock shortened the series phase, and the extracted comparator took 0.356 pJ a clock against 0.245 pJ. Most of the phase generator's load was coupling between neighbouring trunks 0.8 um apart in the shared channel, and between each device's gate and drain branches, often between nets switching in opposite directions, because every net, even one local to a cluster, went up to the channel. Nets local to a cluster now run on low tracks at twice the pitch over their own cluster, ordered so that one net of each gate and drain pair sits low. The feedback inverters sit beside the SER drivers, and SER runs along the bottom edge. SER fell from 20.2 to 11.1 fF, PREH from 20.0 to 6.3 fF and the wiring as a whole by about a fifth. The efficiency then came to 50.7 to 51.8 % at ss_cold, 53.0 to 53.5 % at tt and 50.9 to 51.1 % at ff_hot (``signoff sim`` of the regulate bench, two seeds), and the least gap of the EN sweep at ff_hot to 2.37 ns.
 
 Extracted phase generator twice as slow as its schematic
-   The kit cells carry their own extracted parasitics, and the nets of the channel-routed block carry 10 to 20 fF each. At ss_cold and 3.6 V the end of a series phase (OUTN fall to the S2 gate) takes 2.86 ns against 1.31 ns, and its start 9.55 ns against 4.30 ns, so the least gap of the EN sweep grows from 2.69 to 6.10 ns and the series phase is shorter. With both blocks extracted, the mean output at ss_cold, 3.0 V and 200 uA fell from 1.192 to 1.185 V (``signoff sim``, two seeds, 1.185 to 1.198 V), still inside its row. A more compact phase generator with short local wiring would win this back and is later work.
+   With the first, channel-routed layout (commit 1b51cbb, single ``signoff sim`` runs), the kit cells carried their own extracted parasitics and the nets 10 to 20 fF each. At ss_cold and 3.6 V the end of a series phase (OUTN fall to the S2 gate) took 2.86 ns against 1.31 ns, and its start 9.55 ns against 4.30 ns, so the least gap of the EN sweep grew from 2.69 to 6.10 ns and the series phase was shorter. After the rerouting that the efficiency note describes, the CI run of commit 1b6afb5 gives 2.43 ns for the end of a series phase and 5.58 ns for the least gap at ss_cold. With both blocks of that layout extracted, the mean output at ss_cold, 3.0 V and 200 uA fell from 1.192 to 1.185 V (``signoff sim``, two seeds, 1.185 to 1.198 V), still inside its row. A more compact phase generator with short local wiring would win this back and is later work.
 
 Crossings
 ---------
 
-Every block's shortest bench was run once at four crossings of the specification's ranges (``runs/crossings.md``): ss, -40 C, VCTL 1.62 V with VIN 3.6 V; ff, 85 C, VCTL 1.62 V with VIN 3.0 V; ff with resistors and capacitors high; and ss with them low. Every row held there on the schematic, so no block needed a mend and no case was added as a row. The tightest figures were the loop capacity at 3.0 V with ff and 85 C (330 uA in the pulse bench, against a design target of 300 uA) and the comparator delay at ss and -40 C (4.46 ns against 5 ns). The wake overshoot reached 70 mV at ff, 85 C and 3.0 V, which the wake_overshoot stretch row prints. The runs were made in a copy of the tree whose netlists are identical to those of commit 8c2878e, and the offset run at the first crossing was repeated with the same command once the rows were in the configuration, because it had started before them.
+Every block's shortest bench was run once at four crossings of the specification's ranges (``runs/crossings.md``): ss, -40 C, VCTL 1.62 V with VIN 3.6 V; ff, 85 C, VCTL 1.62 V with VIN 3.0 V; ff with resistors and capacitors high; and ss with them low. Every row held there on the schematic, so no block needed a mend and no case was added as a row. The tightest figures were the loop capacity at 3.0 V with ff and 85 C (330 uA in the pulse bench, against a design target of 300 uA) and the comparator delay at ss and -40 C (4.46 ns against 5 ns). The wake overshoot reached 70 mV at ff, 85 C and 3.0 V, which the wake_overshoot stretch row prints. The runs were made in a copy of the tree whose netlists are identical to those of commit 8c2878e, and the offset run at the first crossing was repeated with the same command once the rows were in the configuration, because it had started before them. The recorded figures predate the layouts. ``runs/crossings.toml`` now simulates the comparator and the phase generator from their extraction, as the models configuration does, so the next ``make crossings`` judges the drawn blocks.
 
 Measurement code
 ----------------

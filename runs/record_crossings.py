@@ -26,13 +26,16 @@ class RecordError(Exception):
 
 def read_log(path, bench, corner):
     figures = None
+    conditions = ""
     rows = []
     for line in path.read_text().splitlines():
         if line.startswith(f"{bench} {corner}") and ": " in line:
             if figures is not None:
                 raise RecordError(f"{path}: two figure lines")
             figures = {}
-            for item in line.split(": ", 1)[1].split(", "):
+            head, body = line.split(": ", 1)
+            conditions = " ".join(word for word in head.split()[2:] if "=" in word)
+            for item in body.split(", "):
                 name, _, value = item.partition("=")
                 if not value:
                     raise RecordError(f"{path}: unreadable figure {item!r}")
@@ -44,7 +47,7 @@ def read_log(path, bench, corner):
     missing = [name for name in FIGURES[bench] if name not in figures]
     if missing:
         raise RecordError(f"{path}: no {', '.join(missing)}")
-    return figures, rows
+    return figures, conditions, rows
 
 
 def main(argv):
@@ -54,6 +57,8 @@ def main(argv):
     folder = pathlib.Path(argv[1])
     config = tomllib.loads(pathlib.Path("runs/crossings.toml").read_text())
     corners = config["corner"]
+    drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+    netlists = (", ".join(drawn) + " extracted, the other blocks schematic") if drawn else "schematic"
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
@@ -62,11 +67,11 @@ def main(argv):
         "# Crossings",
         "",
         f"Written by runs/record_crossings.py from the logs of `make -j4 crossings` (runs/crossings.toml), "
-        f"schematic, commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''}, "
+        f"{netlists}, commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''}, "
         f"{datetime.date.today().isoformat()}. Each bench ran once at each crossing, the offset bench over 30 "
         "mismatch samples and the others at nominal. Values with a range came from more than one run.",
         "",
-        "| Crossing | Process | VCTL | VIN | Temperature | Passives |",
+        "| Crossing | Process | VCTL | VIN unless a bench sets it | Temperature | Passives |",
         "|---|---|---|---|---|---|",
     ]
     for corner in corners:
@@ -79,14 +84,15 @@ def main(argv):
             logs = sorted(folder.glob(f"{bench}.*.log"))
             if not logs:
                 raise RecordError(f"no log of {bench} in {folder}")
-            lines += ["", f"## {bench}", "", "| Crossing | " + " | ".join(names) + " |",
-                      "|---" * (len(names) + 1) + "|"]
+            lines += ["", f"## {bench}", "", "| Crossing | Conditions | " + " | ".join(names) + " |",
+                      "|---" * (len(names) + 2) + "|"]
             for corner in corners:
                 path = folder / f"{bench}.{corner['name']}.log"
                 if not path.exists():
                     continue
-                figures, rows = read_log(path, bench, corner["name"])
-                lines.append(f"| {corner['name']} | " + " | ".join(figures[name] for name in names) + " |")
+                figures, conditions, rows = read_log(path, bench, corner["name"])
+                lines.append(f"| {corner['name']} | {conditions or 'as the crossing'} | "
+                             + " | ".join(figures[name] for name in names) + " |")
                 verdicts += rows
     except (OSError, RecordError) as error:
         print(f"record_crossings: {error}", file=sys.stderr)

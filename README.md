@@ -55,11 +55,13 @@ The drawn blocks are judged alone in their own configurations, on their extracte
 
 Both are DRC clean in Magic's rules and KLayout's deck and match their schematics in LVS. A planted slip in the comparator's latch wiring (`tests/faults/comparator_latch_cross.patch`) is caught by LVS, and the planted precharge gate fault by the power-down row.
 
-The three stretch rows are missed and gate nothing, and they stand in `signoff/pending` with their figures. Extraction cost efficiency: on the schematic the efficiency row gave 57.6 % at tt, and with both blocks extracted it is 53.0 %, mostly the phase generator's wiring (see `doc/notes.rst`). The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The model and sequencer rows have no bench yet and stand in `signoff/pending` with the parts not yet built (`make model`, `make datasheet` and two planted faults). The time of each bench's runs is in `runs/cpu.csv` (195 core minutes). Every figure of every block's shortest bench at the four crossings of the specification's ranges is in `runs/crossings.md` (schematic, all rows met), and the check that the drawn sheets match the earlier netlists is in `runs/schematic_redraw.md`.
+The three stretch rows are missed and gate nothing, and they stand in `signoff/pending` with their figures. Extraction cost efficiency: on the schematic of commit 502f11e the efficiency row gave 57.6 to 57.8 % at tt (`signoff sim` of the regulate bench), and with both blocks extracted it is 53.0 to 53.5 %, mostly the phase generator's wiring (see `doc/notes.rst`). The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The model and sequencer rows have no bench yet and stand in `signoff/pending` with the parts not yet built (`make model`, `make datasheet` and two planted faults). The time of each bench's runs is in `runs/cpu.csv` (195 core minutes). Every figure of every block's shortest bench at the four crossings of the specification's ranges is in `runs/crossings.md` (schematic at commit 8c2878e, all rows met), and the check that the drawn sheets match the earlier netlists is in `runs/schematic_redraw.md`.
 
 | Comparator | Phase generator |
 |---|---|
 | ![comparator layout](doc/img/comparator.png) | ![phase generator layout](doc/img/phase_gen.png) |
+
+The pictures are written by `make layout` (`hoist_pump/layout_png.py`) from the layouts of the same commit.
 
 ## Running it
 
