@@ -12,7 +12,10 @@ Unit mismatch is 0.30 %, which puts the ratio error at
 T {1 pF MIM units (22.21 x 22.21 um), 2 across the top leg and
 1 across the bottom leg, so both legs have the same 2 us
 time constant. The top plate (c0) is on TAP, and the
-bottom plates (c1) on OUT and VSS.} 560 -300 0 0 0.25 0.25 {}
+bottom plates (c1) on OUT and VSS.
+Ctrim (12 x 12 um, about 0.3 pF) balances the poly legs'
+own capacitance to substrate, which made the tap lag a
+wake ramp by 15 to 18 mV.} 560 -330 0 0 0.25 0.25 {}
 T {Bottom-plate estimate. Met3 to substrate is 12 aF/um2
 plus 41 aF/um of edge, about 1 % of the MIM capacitance.
 We carry 10 % until extraction to cover the plate's routing.
@@ -137,6 +140,15 @@ MF=1
 spiceprefix=X}
 N 420 -420 420 -230 {lab=OUT}
 N 420 -170 420 -40 {lab=TAP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -200 2 1 {name=Ctrim
+model=cap_mim_m3_1
+W=12
+L=12
+MF=1
+spiceprefix=X}
+N 420 -420 500 -420 {lab=OUT}
+N 500 -420 500 -230 {lab=OUT}
+N 500 -170 500 -40 {lab=TAP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 300 0 0 {name=Cbot1
 model=cap_mim_m3_1
 W=22.21
@@ -147,7 +159,7 @@ N 220 -40 220 270 {lab=TAP}
 N 220 330 220 640 {lab=VSS}
 C {devices/capa.sym} -180 300 0 0 {name=Cbottom_out
 m=1
-value=0.2p
+value=0.23p
 comment="estimate"}
 N -180 -420 -180 270 {lab=OUT}
 N -180 330 -180 640 {lab=VSS}
