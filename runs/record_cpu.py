@@ -2,6 +2,8 @@
 
 Each ngspice run is single-threaded, so the time from its deck being written to its
 log being closed is its CPU time to within the load of the other runs sharing the cores.
+A command bench runs its simulations one after another, so its header and its log
+bound its time in the same way.
 """
 
 import argparse
@@ -29,6 +31,8 @@ def main():
         minutes = []
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             deck, log = run / "run.sp", run / "run.log"
+            if not deck.exists():
+                deck, log = run / "header.spice", run / "command.log"
             if not deck.exists() or not log.exists():
                 sys.exit(f"{run}: no deck or no log, so the run's time cannot be read")
             minutes.append((log.stat().st_mtime - deck.stat().st_mtime) / 60)
