@@ -12,6 +12,8 @@ LAYOUTS = comparator phase_gen
 GDS = $(LAYOUTS:%=build/layout/%.gds)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+# numpy, pytest and matplotlib come from requirements.txt, in the venv that .ci/run makes under build/
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 
 # bench conditions; empty means the corner's own value
 CORNER ?= tt
@@ -21,7 +23,7 @@ ILOAD ?=
 AT = $(if $(VIN),--at vin=$(VIN)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ILOAD),--at iload=$(ILOAD))
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) $(AT)
 
-.PHONY: all netlist rtl gds layout crossings sim wake ripple powerdown noload test pytest pending signoff clean
+.PHONY: all netlist rtl gds layout crossings sim wake ripple powerdown noload test pytest pending signoff datasheet clean
 
 all: netlist rtl gds
 
@@ -93,14 +95,27 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.done)
 
 # tests and the whole sign-off
 pytest:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Each run's commit, tree state and times go beside its folder for the datasheet,
+# because report.json carries neither.
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  python3 -m hoist_pump.run_record start $$name || exit 1; \
+	  signoff run $$config; status=$$?; \
+	  python3 -m hoist_pump.run_record finish $$name || exit 1; \
+	  [ $$status -eq 0 ] || exit 1; \
+	done
+
+# The datasheet reads the last whole signoff run and the model, and never starts either,
+# because the whole run takes about 35 minutes on 8 cores.
+datasheet:
+	$(PYTHON) -m hoist_pump.datasheet
 
 test: all pytest pending signoff
 

@@ -23,5 +23,8 @@ let t_wake_us = (t_out - t_en) * 1e6
 let overshoot_mv = (vout_peak - 1.2) * 1e3
 echo "t_wake_us = $&t_wake_us"
 echo "overshoot_mv = $&overshoot_mv"
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(vout) v(en)
 .endc
 .end
