@@ -60,6 +60,21 @@ A stale decision could skip the precharge
 Clock stop written as an AND gate
    The sequencer stopped its own clock with ``CLK & ~running`` in the RTL, which could not glitch only because running changes while CLK is low, and which the flow could not see as a clock gate. The RTL now instantiates the kit's latch-based gate (sky130_fd_sc_hd__dlclkp_1), whose latch holds the enable while CLK is high. The kit notes ask for the leakage of any new cell at ss and 85 C, so the power-down bench was run there (``signoff sim``, ss_cold with 85 C) and gave 0.0017 uA from both supplies, as before.
 
+The testbench's own reset
+   The first run of the sequencer testbench gave 7 failures, every one of them CKE unknown. EN started low in its declaration with no edge, so the RTL's asynchronous reset never acted on the synchroniser. Both the testbench and the reset test now drive EN from unknown to low at time zero, as a driver coming up would. With EN low and no edge, the RTL's four outputs stay unknown for good behind the gated clock, while the synthesised netlist has none, because an edge-triggered reset in RTL simulation needs its edge. We keep the reset test on the edge, and it judges the RTL and the netlist.
+
+A testbench wait with no bound
+   A stimulus loop that waited for DEC hung on a scratch copy with a planted slip. Every wait is now bounded, and a watchdog of 5000 clock cycles ends the run with a failure.
+
+The stock flow writes where it starts
+   ``make -C $FLOW_HOME`` starts OpenROAD inside the flow's own folder, where the final report writes and deletes a scratch file. ``rtl/flow.sh`` runs ``make -f`` from its run folder instead, so nothing is written under the installed flow.
+
+Padding the tie cell
+   ``set_placement_padding -masters [get_lib_cells ...]`` stopped global placement with DPL-0039. It takes plain master names.
+
+An empty route report
+   The flow writes an empty DRC report when routing is clean, so an empty file cannot tell a clean route from a step that never ran. ``rtl/flow/figures.py`` checks the report's count against the final count in the route log.
+
 Layout
 ------
 
