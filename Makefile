@@ -23,7 +23,7 @@ ILOAD ?=
 AT = $(if $(VIN),--at vin=$(VIN)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ILOAD),--at iload=$(ILOAD))
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) $(AT)
 
-.PHONY: all netlist rtl gds layout crossings sim wake ripple powerdown noload test pytest pending signoff datasheet clean
+.PHONY: all netlist rtl gds layout crossings sim wake ripple powerdown noload model test pytest pending signoff datasheet clean
 
 all: netlist rtl gds
 
@@ -71,6 +71,15 @@ powerdown: all
 
 noload: all
 	$(call SIM,noload)
+
+# event-driven model: block benches through signoff, then the long records from their parameters
+MODEL_RUNS = build/signoff/hoist_pump.sim.model_mean/spec/model_mean
+
+model: all
+	rm -rf $(MODEL_RUNS)
+	$(call SIM,model_mean)
+	@test $$(ls $(MODEL_RUNS)/*/params.json | wc -l) -eq 1 || { echo "model: expected one params.json under $(MODEL_RUNS)"; exit 1; }
+	$(PYTHON) -m hoist_pump.model_records $(MODEL_RUNS)/*/params.json build/model
 
 # crossings of the specification's ranges, outside CI (make -j4 crossings)
 # signoff keeps one run folder for each bench, so a bench's corners run one after another.

@@ -5,7 +5,9 @@
 
 .param vout_set = 1.2
 .param vref_set = 0.8
+.param overdrive = 1e-3
 .csparam vdd_ctl = {vdd}
+.csparam overdrive_v = {overdrive}
 
 * supplies
 vctl ctl_src 0 {vdd}
@@ -69,8 +71,8 @@ while n < 10
 end
 let trip = (lo + hi)/2
 
-* delay from the clock pin to the output at 1 mV each side of the trip point, third decision
-let vr = vtap - trip - 1e-3
+* delay from the clock pin to the output at the overdrive (1 mV) each side of the trip point, third decision
+let vr = vtap - trip - overdrive_v
 alter @vref[dc] = vr
 tran 0.1n 140n
 meas tran tp trig v(clk) val=vhalf rise=3 targ v(outp) val=vhalf rise=1 td=108n
@@ -81,7 +83,7 @@ set energy_p = "$&ep"
 setplot const
 destroy all
 
-let vr = vtap - trip + 1e-3
+let vr = vtap - trip + overdrive_v
 alter @vref[dc] = vr
 tran 0.1n 140n
 meas tran tn trig v(clk) val=vhalf rise=3 targ v(outn) val=vhalf rise=1 td=108n

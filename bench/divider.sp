@@ -18,7 +18,7 @@ cref inn 0 2p
 xclkbuf 0 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 xcmp tap inn clk outp outn vctl 0 comparator
 
-.save v(vout) v(tap)
+.save v(vout) v(tap) i(vvout)
 .tran 0.1n 1.2u
 
 .control
@@ -36,9 +36,12 @@ meas tran error_late find error at=1.2u
 let track_mv = 1e3 * max(abs(error_max), abs(error_min))
 let settled_mv = 1e3 * abs(error_late)
 let out_for_tap = 0.8 / ratio
+meas tran supply_rest find i(vvout) at=190n
+let divider_mohm = -1e-6 * out_rest / supply_rest
 echo "tap_ratio = $&ratio"
 echo "vout_for_reference_v = $&out_for_tap"
 echo "tracking_error_mv = $&track_mv"
 echo "settled_error_mv = $&settled_mv"
+echo "divider_mohm = $&divider_mohm"
 .endc
 .end

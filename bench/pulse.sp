@@ -2,6 +2,7 @@ charge per pulse and loop capacity of the power stage
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .csparam battery = {vin}
+.csparam rail = {vdd}
 
 * supplies through 1 Ohm; the phase generator's VIN is fed apart to meter the gate drive
 vctl_src vctl_s 0 {vdd}
@@ -45,7 +46,7 @@ vout VOUT 0 pwl(0 1.2 500n 1.2 510n 1.16)
 
 .control
 set num_threads=1
-save i(vout) i(vdrv_src) v(ser) v(par) v(serb) v(outn)
+save i(vout) i(vdrv_src) i(vin_src) i(vctl_src) v(ser) v(par) v(serb) v(outn) v(clki)
 tran 0.2n 1100n
 let iout = i(vout)
 meas tran q_single integ iout from=255n to=450n
@@ -59,5 +60,30 @@ let gate_energy_pj = -(e_pulse - e_rest * 195 / 95) * battery * 1e12
 echo q_pulse_pc = $&q_pulse_pc
 echo capacity_ua = $&capacity_ua
 echo gate_energy_pj = $&gate_energy_pj
+
+* battery charge and control-rail energy of the single pulse
+meas tran qin_pulse integ i(vin_src) from=255n to=450n
+meas tran qin_rest integ i(vin_src) from=160n to=255n
+let q_input_pc = -(qin_pulse - qin_rest * 195 / 95) * 1e12
+echo q_input_pc = $&q_input_pc
+
+* Control-rail figures are taken over whole clock periods, because its current comes in clock-edge spikes.
+meas tran qctl_pulse integ i(vctl_src) from=250n to=450n
+meas tran qctl_rest integ i(vctl_src) from=150n to=250n
+let control_energy_pj = -(qctl_pulse - 2 * qctl_rest) * rail * 1e12
+let control_power_uw = -qctl_rest / 100n * rail * 1e6
+echo control_energy_pj = $&control_energy_pj
+echo control_power_uw = $&control_power_uw
+
+* request delay from the internal clock edge, and the series phase at the switch gate
+let half_ctl = rail / 2
+let half_in = battery / 2
+meas tran request trig v(clki) val=half_ctl rise=1 td=255n targ v(outn) val=half_ctl rise=1 td=255n
+meas tran ser_on when v(ser)=half_in rise=1 td=255n
+meas tran ser_off when v(ser)=half_in fall=1 td=255n
+let request_ns = request * 1e9
+let series_ns = (ser_off - ser_on) * 1e9
+echo request_ns = $&request_ns
+echo series_ns = $&series_ns
 .endc
 .end
