@@ -28,7 +28,7 @@ No resistor noise in ``.noise``
    The kit's res_xhigh_po body is a voltage-dependent resistor, which ngspice turns into a noiseless behavioural source. The tap shows 2.5 to 3.1 uV rms where kT/C on 3 pF gives about 37 uV, and only the 136 Ohm contact heads make noise. A divider noise figure therefore cannot come from a simulation of the kit's divider. It must be estimated, and the estimate must say so.
 
 Wake overshoot of 43 to 53 mV from a lagging tap
-   The wake bench showed the output 43 to 53 mV above 1.2 V after the hand-over (CI run of commit 1b6afb5). A wake waveform at ss_cold showed the output through 1.2 V at 3.93 us while the precharge stopped only at 4.11 us, because the tap sat 1.9 % below its DC ratio all through the ramp. Each res_xhigh_po segment carries its own capacitance to substrate (half at each end in the kit's model), about 0.3 pF over the legs, which the MIM caps did not balance. On a ramp of 0.25 V/us the tap lagged by 14.5 mV at tt, 17.6 mV at ss_cold and 11.1 mV at ff_hot. Lowering the precharge current by a third was tried first and only brought the overshoot to 32 to 41 mV, at the cost of 60 % more wake time, so it was dropped. A 12 x 12 um MIM trim across the top leg (about 0.3 pF) brings the ramp error to within 0.4 mV at every corner, and the wake bench then gives 8.6 to 10.1 mV of overshoot with unchanged wake times. Kickback at ff_hot fell from 6.0 to 5.4 mV with the larger tap capacitance, and the regulate bench moved by under 1.5 mV (tt at 3.6 V and 10 uA, ss_cold at 3.0 V and 200 uA, two seeds each). These were design runs with ``signoff sim`` on a copy of the tree and a scratch ramp deck, before the divider bench took the ramp.
+   The wake bench showed the output 43 to 53 mV above 1.2 V after the hand-over (CI run of commit 1b6afb5). A wake waveform at ss_cold showed the output through 1.2 V at 3.93 us while the precharge stopped only at 4.11 us, because the tap sat 1.9 % below its DC ratio all through the ramp. Each res_xhigh_po segment carries its own capacitance to substrate (half at each end in the kit's model), about 0.3 pF over the legs, which the MIM caps did not balance. On a ramp of 0.25 V/us the tap lagged by 14.5 mV at tt, 17.6 mV at ss_cold and 11.1 mV at ff_hot. Lowering the precharge current by a third was tried first and only brought the overshoot to 32 to 41 mV, at the cost of 60 % more wake time, so it was dropped. A 12 x 12 um MIM trim across the top leg (about 0.3 pF) brings the ramp error to within 0.4 mV at every corner, and the wake bench then gives 8.6 to 10.1 mV of overshoot with unchanged wake times. Kickback at ff_hot fell from 6.0 to 5.4 mV with the larger tap capacitance, and the regulate bench moved by under 1.5 mV (tt at 3.6 V and 10 uA, ss_cold at 3.0 V and 200 uA, two seeds each). These were design runs with ``signoff sim`` on a copy of the tree and a scratch ramp deck. The ramp is now a bench of its own (``bench/divider_ramp.sp``) with a row of our own, divider_ramp_error (at most 2 mV), which gives 0.16, 0.55 and 0.32 mV at tt, ss_cold and ff_hot (``signoff sim``, with its ratio read after the tap has settled).
 
 Phase generator and power stage
 -------------------------------
