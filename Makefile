@@ -126,7 +126,8 @@ signoff: all
 datasheet:
 	$(PYTHON) -m hoist_pump.datasheet
 
-test: all pytest pending signoff
+# The model and the datasheet run last, so that every landing shows that both work from a clean clone.
+test: all pytest pending signoff model datasheet
 
 clean:
 	rm -rf build
