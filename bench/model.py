@@ -17,6 +17,10 @@ sys.path.insert(0, str(ROOT))
 from hoist_pump import measure, model  # noqa: E402
 
 PULSE_VINS = (3.0, 3.3, 3.6)
+# The crossing bench's ramp starts above the offset bench's trip level and runs well below it.
+CROSSING_START = 300e-9
+CROSSING_ABOVE = 8e-3
+CROSSING_BELOW = 30e-3
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -284,6 +288,22 @@ def parameters(env, log):
     put("control_power_w", float(np.mean([point.pop("control_power_w") for point in points])), "W",
         "bench/pulse.sp control_power_uw, clock running between pulses, mean over its runs")
     put("vref_v", 0.8, "V", "the reference that every bench applies")
+
+    # first pulse after the tap crosses the trip point at this run's droop rate
+    static_trip = (0.8 + table["offset_v"]["value"]) / table["tap_ratio"]["value"]
+    droop = (env["iload"] + static_trip / table["divider_ohm"]["value"]) / (cout + extra + cfly)
+    figures = run_deck(env, compose(env, "bench/crossing.sp", "crossing",
+                                    start=static_trip + CROSSING_ABOVE, droop=droop, hold=static_trip,
+                                    ramp_from=CROSSING_START,
+                                    stop=CROSSING_START + (CROSSING_ABOVE + CROSSING_BELOW) / droop),
+                       ["series_loop_ns", "crossing_v"], log)
+    if figures["crossing_v"] > static_trip + CROSSING_ABOVE - 2 * droop * model.CLOCK_PERIOD:
+        raise BenchError("crossing.sp pulsed at the start of its ramp, so it saw no crossing")
+    # The tap reads low somewhere in the last clock's droop, so the trip is taken half a step above.
+    put("trip_shift_v", figures["crossing_v"] + droop * model.CLOCK_PERIOD / 2 - static_trip, "V",
+        "bench/crossing.sp crossing_v, against the offset bench's trip level")
+    put("crossing_series_s", figures["series_loop_ns"] * 1e-9, "s", "bench/crossing.sp series_loop_ns")
+    put("crossing_vin_v", env["vin"], "V", "the run's input voltage, at which bench/crossing.sp ran")
     return table
 
 

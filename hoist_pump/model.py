@@ -15,7 +15,8 @@ PULSE_FIELDS = ("vin_v", "vout_v", "q_pulse_c", "q_b2b_c", "vout_b2b_v", "series
 
 SCALARS = ("cout_f", "cfly_f", "bottom_plate_f", "output_extra_f", "tap_ratio", "divider_ohm",
            "vref_v", "offset_v", "delay_s", "delay_small_s", "small_overdrive_v",
-           "comparator_noise_v", "divider_noise_v", "control_power_w")
+           "comparator_noise_v", "divider_noise_v", "control_power_w", "trip_shift_v",
+           "crossing_series_s", "crossing_vin_v")
 
 # Reference overdrive of delay_s, and the least overdrive the regeneration law is taken down to
 DELAY_OVERDRIVE = 1e-3
@@ -23,7 +24,7 @@ LEAST_OVERDRIVE = 1e-6
 
 # Parameters that may be negative or zero; every other one must be positive
 SIGNED = {"offset_v", "control_energy_j", "output_extra_f", "comparator_noise_v",
-          "divider_noise_v"}
+          "divider_noise_v", "trip_shift_v"}
 
 
 class ModelError(Exception):
@@ -93,6 +94,9 @@ class Parameters:
         if len({point.vin for point in fitted}) != len(fitted):
             raise ModelError("two pulse-bench points at the same input voltage")
         self.pulse = fitted
+        if self.crossing_delay <= 0:
+            raise ModelError(f"crossing series phase {self.crossing_series_s * 1e9:.2f} ns leaves no "
+                             "decision delay in the half period")
 
     @property
     def output_capacitance(self):
@@ -104,7 +108,13 @@ class Parameters:
 
     @property
     def trip_level(self):
-        return (self.vref_v + self.offset_v) / self.tap_ratio
+        """Output at which the tap reads low: offset, then the shift the crossing bench shows in the loop."""
+        return (self.vref_v + self.offset_v) / self.tap_ratio + self.trip_shift_v
+
+    @property
+    def crossing_delay(self):
+        """Delay of a low decision after high ones, from the crossing bench's ts = T/2 - td - gap."""
+        return CLOCK_PERIOD / 2 - self.at(self.crossing_vin_v).gap - self.crossing_series_s
 
     def delay(self, overdrive):
         """Latch regeneration: the delay grows by tau ln(1 mV / overdrive) below 1 mV."""
@@ -234,6 +244,7 @@ class Converter:
         self.vfly = vout
         self.time = 0.0
         self.random = np.random.default_rng(seed)
+        self.tap_was_low = False
         self.input_energy = 0.0
         self.output_energy = 0.0
         self.times = [0.0]
@@ -291,10 +302,17 @@ class Converter:
             self._sample()
 
     def decide(self):
-        """Comparator: low tap when ratio x VOUT + noise < VREF + offset; returns the overdrive or None."""
+        """Comparator: low tap when VOUT + noise / ratio < trip level; returns the tap overdrive or None."""
         tap = self.p.tap_ratio * self.vout + self.p.noise_sigma * self.random.standard_normal()
-        overdrive = self.p.vref_v + self.p.offset_v - tap
+        overdrive = self.p.tap_ratio * self.p.trip_level - tap
         return overdrive if overdrive > 0 else None
+
+    def decision_delay(self, overdrive):
+        """Regeneration law, and at least the crossing bench's delay for the first low decision."""
+        delay = self.p.delay(overdrive)
+        if not self.tap_was_low:
+            delay = max(delay, self.p.crossing_delay)
+        return delay
 
     def run(self, duration, load, samples_per_phase=4):
         """Run for duration from the present time; load(t) gives the load current in a period."""
@@ -304,7 +322,8 @@ class Converter:
         for _ in range(periods):
             current = load(self.time)
             overdrive = self.decide()
-            delay = None if overdrive is None else self.p.delay(overdrive)
+            delay = None if overdrive is None else self.decision_delay(overdrive)
+            self.tap_was_low = overdrive is not None
             # Series phase from decision and gap to the falling edge: ts = T/2 - td - gap
             series_time = None if delay is None else CLOCK_PERIOD / 2 - delay - stage.gap
             if series_time is None or series_time <= 0:

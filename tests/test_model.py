@@ -33,6 +33,7 @@ def table(series_resistance=500.0, b2b_resistance=450.0, **changes):
         "tap_ratio": 2 / 3, "divider_ohm": 3e6, "vref_v": 0.8, "offset_v": 0.0, "delay_s": 4e-9,
         "delay_small_s": 4e-9, "small_overdrive_v": 1e-4,
         "comparator_noise_v": 0.0, "divider_noise_v": 0.0, "control_power_w": 12e-6,
+        "trip_shift_v": 0.0, "crossing_series_s": SERIES_TIME, "crossing_vin_v": 3.3,
         "pulse": [pulse_point(vin, series_resistance, b2b_resistance) for vin in (3.0, 3.6)],
     }
     values.update(changes)
@@ -98,7 +99,7 @@ def test_noise_draws_repeat_with_the_seed():
     assert runs[0] != runs[2]
 
 
-@pytest.mark.parametrize("name", ["tap_ratio", "offset_v", "pulse", "cout_f"])
+@pytest.mark.parametrize("name", ["tap_ratio", "offset_v", "pulse", "cout_f", "crossing_series_s"])
 def test_missing_parameter_fails(name):
     values = table()
     del values[name]
@@ -157,3 +158,26 @@ def test_late_decision_shortens_the_pulse():
         return converter.vout - 1.19995
 
     assert step(10e-9) < 0.9 * step(4e-9)
+
+
+def test_first_low_decision_takes_the_crossing_delay():
+    # The crossing bench's 10 ns series phase ends at T/2, and the back-to-back pulse after it
+    # starts one regeneration delay (4 ns at this overdrive) and one gap (4 ns) after its edge.
+    parameters = model.Parameters(table(crossing_series_s=10e-9, divider_ohm=1e15))
+    assert parameters.crossing_delay == pytest.approx(11e-9)
+    converter = model.Converter(parameters, 3.3, 1.15).run(2 * model.CLOCK_PERIOD, lambda t: 0.0)
+    assert converter.starts == pytest.approx([15e-9, model.CLOCK_PERIOD + 8e-9])
+
+
+def test_trip_shift_moves_mean_by_the_shift():
+    def mean(shift):
+        parameters = model.Parameters(table(trip_shift_v=shift))
+        converter = model.Converter(parameters, 3.3, 1.2).run(300e-6, lambda t: 50e-6)
+        return model.figures(converter, 2e-6)["vout_mean_v"]
+
+    assert mean(-6e-3) - mean(0.0) == pytest.approx(-6e-3, rel=0.1)
+
+
+def test_crossing_longer_than_the_half_period_fails():
+    with pytest.raises(model.ModelError, match="crossing"):
+        model.Parameters(table(crossing_series_s=30e-9))
