@@ -112,6 +112,20 @@ Crossings
 
 Every block's shortest bench was run once at four crossings of the specification's ranges (``runs/crossings.md``): ss, -40 C, VCTL 1.62 V with VIN 3.6 V; ff, 85 C, VCTL 1.62 V with VIN 3.0 V; ff with resistors and capacitors high; and ss with them low. Every row held there on the schematic, so no block needed a mend and no case was added as a row. The tightest figures were the loop capacity at 3.0 V with ff and 85 C (330 uA in the pulse bench, against a design target of 300 uA) and the comparator delay at ss and -40 C (4.46 ns against 5 ns). The wake overshoot reached 70 mV at ff, 85 C and 3.0 V, which the wake_overshoot stretch row prints. The runs were made in a copy of the tree whose netlists are identical to those of commit 8c2878e, and the offset run at the first crossing was repeated with the same command once the rows were in the configuration, because it had started before them. The recorded figures predate the layouts. ``runs/crossings.toml`` now simulates the comparator and the phase generator from their extraction, as the models configuration does, so the next ``make crossings`` judges the drawn blocks.
 
+Model
+-----
+
+The event-driven model (``hoist_pump/model.py``) takes every parameter from block benches that ``bench/model.py`` runs at the run's corner and seed: the pulse bench at three input voltages, the divider, offset, comparator delay (1 mV and 0.1 mV), comparator noise (a ``.noise`` estimate) and crossing benches, and the capacitors of the run's own netlists. The figures below are single ``signoff sim`` runs of the model bench at 3.6 V and 10 uA unless a note names another run.
+
+MIM capacitance a million times too large
+   The first run of the small deck that values the MIM units at the corner left the ramp rate out of its current-to-capacitance step, and the model's output capacitor came out 10^6 too large. The deck now divides by the ramp's own rate.
+
+Back-to-back point outside the switch model
+   At ss_cold the back-to-back charge of the pulse bench was more than a separate parallel-phase resistance could give, so the fit had no solution. One resistance for both phases, fitted to the back-to-back point at 1.16 V, now gives the dependence on VOUT.
+
+Model ripple 20 to 25 % high at ss_cold
+   The first model gave 37.5 mV of ripple at ss_cold where the transistors gave 31.1 mV (20.3 %, and 24.6 % once the divider carried its trim), while tt and ff_hot agreed within 4 %. In the transistor record the series phase lasted 7.8 to 9.0 ns, against 13.1 ns in the pulse bench, and the loop switched about 3 mV (at the output) below the trip level of the offset bench. Ramping the divider's top slowly through the trip at ss_cold narrowed it down to the comparator's outputs. In the phase generator's extracted wiring OUTN carries 9.4 fF and OUTP 6.0 fF, and OUTN drives two gate inputs where OUTP drives one, so OUTN regenerates more slowly and the latch favours "tap high" near the trip (flip at 1.1979 V and 7.6 ns, against 1.2002 V and 5.8 ns with equal loads). The comparator benches load each output with two NAND2 gates, so they never saw it. A crossing bench (``bench/crossing.sp``) now runs the comparator with the real phase generator, power stage and precharge while the divider's top falls through the trip at the droop rate of the run's load, and the model takes the trip shift and the first low decision's series phase from it. The model bench then gave 1.8 %, 11.7 % and 3.3 % at tt, ss_cold and ff_hot. The remaining gap at ss_cold is the spread of the transistor flips within one clock's droop, of which the bench takes a single sample. The unequal load itself is a flaw of the phase generator's layout that costs about 3 mV of systematic offset at the output and some series phase at ss_cold. It wants a dummy gate and matched wiring on OUTP in the next layout, and the comparator benches should then load the outputs as the phase generator does.
+
 Measurement code
 ----------------
 
@@ -150,3 +164,12 @@ Phase generator sweep near the 30-minute limit
 
 Power-down current at the noise floor
    At tt and 85 C the power-down bench first read -0.29 nA, because the charge error of each clock edge at the default tolerances is of the same size as the leakage. The bench runs with reltol 1e-4, abstol 1e-15 and chgtol 1e-18, which gives a positive current.
+
+Stretch rows still missed
+-------------------------
+
+Kickback at most 3 mV
+   Three attempts aimed at it are recorded, and a fourth change moved it too. The first-stage stop after the latch decides took the first cut from 8.1 to 3.8 to 5.1 mV on the schematic. Less contact coverage on the input pair hardly moved the extracted figure, and balancing the DIP and DIN wiring took tt from 5.2 to 5.0 mV. The divider's trim added 0.3 pF at the tap and took ff_hot from 6.0 to 5.4 mV (design runs). The kickback is the input pair's channel and overlap charge over the tap's capacitance. The specification fixes that capacitance at 2 and 1 pF, and the offset row needs about 10 um2 for each input device, so the pair's charge holds the tap near 5 mV. Getting to 3 mV would take a smaller pair, which spends most of the offset row's margin, or a pre-amplifier ahead of the tap, which the plain double-tail design does not have. The row stays listed with its figure.
+
+Efficiency at least 60 %
+   Two attempts are recorded, both aimed at the binding row: the gate drivers' taper and smaller S1 and S2 in the first cut (6.8 to 3.2 pJ a pulse on the schematic), and the phase generator's rerouting after extraction (49.4 to 50.7 to 53.5 %). The ceiling at 3.3 V is VOUT / (VIN / 2) = 72.7 %. The model bench's parameters at tt put the control rail at 13 uW and the gate drive at 5.4 pJ a pulse, which at 100 uA and about 4 pulses a microsecond is another 22 uW, against 120 uW delivered. Reaching 60 % needs the gate drive about halved and the control rail cut by a third, that is smaller switches with a longer series phase and a leaner phase generator layout. The row stays listed with its figure.

@@ -148,10 +148,12 @@ def main(argv=None):
         "source": "event-driven model (hoist_pump/model.py), parameters from block benches at this corner",
         "corner": corner,
         "conditions": conditions,
-        "record_figures": whole,
-        "window_us": WINDOW_S * 1e6,
-        "ripple_mv": spread(distribution[:, 0]),
-        "vout_mean_v": spread(distribution[:, 1]),
+        "figures": whole,
+        "distribution": {
+            "window_us": WINDOW_S * 1e6,
+            "ripple_mv": spread(distribution[:, 0]),
+            "vout_mean_v": spread(distribution[:, 1]),
+        },
         "cpu_s": timing,
         "fitted": parameters.summary(),
     }
