@@ -26,6 +26,13 @@ MODEL_SOURCES = {
     "model_mean": "model",
 }
 
+# Rows on these benches judge the sequencer's logic, with no transistor in the run
+LOGIC_SOURCES = {
+    "sequencer_tb": "RTL with the kit's functional cell models, Icarus",
+    "sequencer_reset": "RTL and synthesised netlist with the kit's functional cell models, Icarus",
+    "sequencer_flow": "stock OpenROAD flow, kit Liberty at the slow and fast corners",
+}
+
 PINS = [
     ("VIN", "supply", "3.0 to 3.6 V", "Battery input. Feeds the power stage, gate drivers and precharge."),
     ("VCTL", "supply", "1.62 to 1.98 V", "Control rail. Feeds the comparator, the phase generator's low side and the sequencer."),
@@ -558,6 +565,8 @@ def table(header, rows):
 def row_source(row, sources):
     if row["bench"] in MODEL_SOURCES:
         return MODEL_SOURCES[row["bench"]]
+    if row["bench"] in LOGIC_SOURCES:
+        return LOGIC_SOURCES[row["bench"]]
     if row["bench"] not in sources:
         return "no bench yet"
     return f"transistors ({row['bench']})"
@@ -755,6 +764,15 @@ def describe_blocks(source):
     return "; ".join(parts) or "no block of the library"
 
 
+def open_rows_text(rows, pending_rows):
+    listed = [[row["name"], row["status"], pending_rows[row["name"]]]
+              for row in rows if row["name"] in pending_rows]
+    if not listed:
+        return ["No row of the run stands in the project's list of open items."]
+    return ["These rows of the run stand in the project's list of open items, with the reason given there.", "",
+            table(["Row", "Status", "Reason"], listed)]
+
+
 def results_table(rows, corners, sources, pending):
     header = ["Row", "Condition", "Limit", "Unit", *corners, "Worst at", "Status", "Source"]
     lines = []
@@ -762,7 +780,9 @@ def results_table(rows, corners, sources, pending):
         status = row["status"]
         if row["name"] in pending:
             status += " (pending)"
-        lines.append([f"{row['name']}", condition(row["spec"]) or "corner's own", row["limit"], row["unit"],
+        spec = row["spec"]
+        default = "no corner" if row["bench"] in LOGIC_SOURCES else "corner's own"
+        lines.append([f"{row['name']}", condition(spec) or default, row["limit"], row["unit"],
                       *[span(row["by_corner"][corner]) for corner in corners],
                       row["where"], status, row_source(row, sources)])
     return table(header, lines)
@@ -846,7 +866,7 @@ def build(root, signoff_root, model_folder, out, img):
     samples = offset_samples(folder, corners, offset_row["samples"])
     wake = wake_record(folder, corners)
     run = f"signoff run of {record['commit'][:7]}"
-    described = {bench: describe_blocks(source) for bench, source in sources.items()}
+    described = {bench: LOGIC_SOURCES.get(bench) or describe_blocks(source) for bench, source in sources.items()}
     unknown = sorted(set(pending_rows) - {row["name"] for row in rows})
     if unknown:
         raise DatasheetError(f"signoff/pending names rows that the run does not have: {', '.join(unknown)}")
@@ -934,12 +954,9 @@ def build(root, signoff_root, model_folder, out, img):
     for bench, text in MODEL_SOURCES.items():
         lines.append(f"Rows on the `{bench}` bench are figures of the {text}.")
     lines += ["", "## Open rows", "",
-              "These rows of the run stand in the project's list of open items, with the reason given there.", "",
-              table(["Row", "Status", "Reason"],
-                    [[row["name"], row["status"], pending_rows[row["name"]]]
-                     for row in rows if row["name"] in pending_rows]),
+              *open_rows_text(rows, pending_rows),
               "", "Parts and stretch rows listed as open:", "",
-              table(["Item", "Reason"], pending_parts), ""]
+              table(["Item", "Reason"], pending_parts) if pending_parts else "None.", ""]
     lines += ["## Stability and start-up", "", STABILITY, "", "## Drawn blocks", "",
               "The comparator and the phase generator are also judged alone, on their extracted layouts, "
               "in configurations of their own.", ""]

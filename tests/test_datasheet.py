@@ -74,6 +74,16 @@ def test_row_source(config, run):
     assert datasheet.row_source(rows["agreement"], sources) == "model against its own transistor run"
     rows["agreement"]["bench"] = "model_mean"
     assert datasheet.row_source(rows["agreement"], sources) == "model"
+    rows["agreement"]["bench"] = "sequencer_flow"
+    assert datasheet.row_source(rows["agreement"], sources).startswith("stock OpenROAD flow")
+
+
+def test_open_rows_text():
+    rows = [{"name": "ripple", "status": "missed"}, {"name": "level", "status": "met"}]
+    assert datasheet.open_rows_text(rows, {})[0].startswith("No row")
+    listed = datasheet.open_rows_text(rows, {"ripple": "best 81 mV"})
+    assert "| ripple | missed | best 81 mV |" in listed[-1]
+    assert "level" not in listed[-1]
 
 
 def test_run_folder_names():
