@@ -99,4 +99,4 @@ A proposal to cut CFLY to 14 pF was not taken, because the specification sets a 
 Status
 ------
 
-In the CI run of commit 1b6afb5 in a clean clone (2026-12-25, comparator and phase generator extracted, all figures in the README), every binding row that covers a case above was met. The power-down current was 0.059 uA at worst (ff_hot, 85 C). The least break-before-make gap over the EN sweep was 2.37 ns at ff_hot and 3.6 V, with 0.00016 pC of shoot-through at worst, and the SER shifter took 0.96 ns at the 1.62 V, 3.6 V, ss, -40 C crossing. The mean output stayed within 1.184 to 1.217 V over both seeds and every corner, the slowest wake took 2.16 us, and the flying bottom plate stayed above -0.192 V. The kickback stretch row was missed at 4.7 to 6.0 mV and the wake_overshoot stretch row at 42.9 to 52.6 mV. Both comparator and phase generator passed DRC and LVS. The sequencer testbench that finding 5 also names is not built yet and stands in ``signoff/pending``.
+In the CI run of commit 707e640 in a clean clone (2026-12-25, comparator and phase generator extracted, all figures in the README and the datasheet), every binding row that covers a case above was met, and all three configurations gave SIGNOFF PASS. The power-down current was 0.059 uA at worst (ff_hot, 85 C). The least break-before-make gap over the EN sweep was 2.37 ns at ff_hot and 3.6 V, with 0.00016 pC of shoot-through at worst, and the SER shifter took 0.96 ns at the 1.62 V, 3.6 V, ss, -40 C crossing. The mean output stayed within 1.183 to 1.219 V over both seeds and every corner, the slowest wake took 2.16 us, and the flying bottom plate stayed above -0.193 V. The sequencer testbench that finding 5 names ran 0 failures, with EN toggled in every state and at several phases and the overload held and released. The hand-over overshoot of finding 11 came down to 8.6 to 10.7 mV once a trim capacitor balanced the divider's poly capacitance (``doc/notes.rst``). The kickback stretch row was missed at 4.5 to 5.4 mV. Both comparator and phase generator passed DRC and LVS. The whole run took 40.4 minutes on 8 cores and 213 core minutes of benches (finding 15).

@@ -30,6 +30,9 @@ No resistor noise in ``.noise``
 Wake overshoot of 43 to 53 mV from a lagging tap
    The wake bench showed the output 43 to 53 mV above 1.2 V after the hand-over (CI run of commit 1b6afb5). A wake waveform at ss_cold showed the output through 1.2 V at 3.93 us while the precharge stopped only at 4.11 us, because the tap sat 1.9 % below its DC ratio all through the ramp. Each res_xhigh_po segment carries its own capacitance to substrate (half at each end in the kit's model), about 0.3 pF over the legs, which the MIM caps did not balance. On a ramp of 0.25 V/us the tap lagged by 14.5 mV at tt, 17.6 mV at ss_cold and 11.1 mV at ff_hot. Lowering the precharge current by a third was tried first and only brought the overshoot to 32 to 41 mV, at the cost of 60 % more wake time, so it was dropped. A 12 x 12 um MIM trim across the top leg (about 0.3 pF) brings the ramp error to within 0.4 mV at every corner, and the wake bench then gives 8.6 to 10.1 mV of overshoot with unchanged wake times. Kickback at ff_hot fell from 6.0 to 5.4 mV with the larger tap capacitance, and the regulate bench moved by under 1.5 mV (tt at 3.6 V and 10 uA, ss_cold at 3.0 V and 200 uA, two seeds each). These were design runs with ``signoff sim`` on a copy of the tree and a scratch ramp deck. The ramp is now a bench of its own (``bench/divider_ramp.sp``) with a row of our own, divider_ramp_error (at most 2 mV), which gives 0.16, 0.55 and 0.32 mV at tt, ss_cold and ff_hot (``signoff sim``, with its ratio read after the tap has settled).
 
+Offset sigma of 2.7 to 3.1 mV after the trim
+   The CI run of commit 707e640 gave an offset sigma of 2.79, 3.07 and 2.73 mV at tt, ss_cold and ff_hot, against 2.08, 2.27 and 2.03 mV in the run of commit 1b6afb5, with the same seeds and an unchanged comparator. Sample by sample the offsets moved by up to 9 mV in both directions, by nearly the same amount at every corner, and the mean moved by less than 1 mV. We read this as a new set of mismatch draws rather than a change of the circuit: the divider's trim capacitor is a new device ahead of the comparator in every deck, with mismatch draws of its own, so each seed now gives the comparator other draws. We did not run a deck that moves the trim behind the comparator to confirm it. Both sets are 30 samples of the same design, the row holds with either, and the larger figure is the one we quote.
+
 Phase generator and power stage
 -------------------------------
 
@@ -169,7 +172,7 @@ Stretch rows still missed
 -------------------------
 
 Kickback at most 3 mV
-   Three attempts aimed at it are recorded, and a fourth change moved it too. The first-stage stop after the latch decides took the first cut from 8.1 to 3.8 to 5.1 mV on the schematic. Less contact coverage on the input pair hardly moved the extracted figure, and balancing the DIP and DIN wiring took tt from 5.2 to 5.0 mV. The divider's trim added 0.3 pF at the tap and took ff_hot from 6.0 to 5.4 mV (design runs). The kickback is the input pair's channel and overlap charge over the tap's capacitance. The specification fixes that capacitance at 2 and 1 pF, and the offset row needs about 10 um2 for each input device, so the pair's charge holds the tap near 5 mV. Getting to 3 mV would take a smaller pair, which spends most of the offset row's margin, or a pre-amplifier ahead of the tap, which the plain double-tail design does not have. The row stays listed with its figure.
+   Three attempts aimed at it are recorded, and a fourth change moved it too. The first-stage stop after the latch decides took the first cut from 8.1 to 3.8 to 5.1 mV on the schematic. Less contact coverage on the input pair hardly moved the extracted figure, and balancing the DIP and DIN wiring took tt from 5.2 to 5.0 mV. The divider's trim added 0.3 pF at the tap and took ff_hot from 6.0 to 5.4 mV (design runs, and 4.5 to 5.4 mV over the corners in the CI run of commit 707e640). The kickback is the input pair's channel and overlap charge over the tap's capacitance. The specification fixes that capacitance at 2 and 1 pF, and the offset row needs about 10 um2 for each input device, so the pair's charge holds the tap near 5 mV. Getting to 3 mV would take a smaller pair, which spends most of the offset row's margin, or a pre-amplifier ahead of the tap, which the plain double-tail design does not have. The row stays listed with its figure.
 
 Efficiency at least 60 %
    Two attempts are recorded, both aimed at the binding row: the gate drivers' taper and smaller S1 and S2 in the first cut (6.8 to 3.2 pJ a pulse on the schematic), and the phase generator's rerouting after extraction (49.4 to 50.7 to 53.5 %). The ceiling at 3.3 V is VOUT / (VIN / 2) = 72.7 %. The model bench's parameters at tt put the control rail at 13 uW and the gate drive at 5.4 pJ a pulse, which at 100 uA and about 4 pulses a microsecond is another 22 uW, against 120 uW delivered. Reaching 60 % needs the gate drive about halved and the control rail cut by a third, that is smaller switches with a longer series phase and a leaner phase generator layout. The row stays listed with its figure.
