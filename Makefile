@@ -115,9 +115,9 @@ pending:
 signoff: all
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  python3 -m hoist_pump.run_record start $$name || exit 1; \
+	  $(PYTHON) -m hoist_pump.run_record start $$name || exit 1; \
 	  signoff run $$config; status=$$?; \
-	  python3 -m hoist_pump.run_record finish $$name || exit 1; \
+	  $(PYTHON) -m hoist_pump.run_record finish $$name || exit 1; \
 	  [ $$status -eq 0 ] || exit 1; \
 	done
 

@@ -21,6 +21,8 @@ PULSE_VINS = (3.0, 3.3, 3.6)
 CROSSING_START = 300e-9
 CROSSING_ABOVE = 8e-3
 CROSSING_BELOW = 30e-3
+# Figures are taken from the first pulse start after the transistor bench's settling time.
+SETTLE_S = 2e-6
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -38,7 +40,14 @@ def environment():
         if not value:
             raise BenchError(f"SIGNOFF_{name} is not set; run this through signoff")
         values[name.lower()] = value
-    values["seed"] = os.environ.get("SIGNOFF_SEED") or "1"
+    # A run without mismatch samples has no SIGNOFF_SEED; its header still sets the seed.
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed:
+        found = re.findall(r"^\.option seed=(\d+)", pathlib.Path(values["header"]).read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{values['header']} has {len(found)} seed lines, one was expected")
+        seed = found[0]
+    values["seed"] = seed
     for name in ("vin", "iload", "vdd", "temp"):
         values[name] = float(values[name])
     values["dir"] = pathlib.Path(values["dir"])
@@ -290,7 +299,7 @@ def parameters(env, log):
     put("vref_v", 0.8, "V", "the reference that every bench applies")
 
     # first pulse after the tap crosses the trip point at this run's droop rate
-    static_trip = (0.8 + table["offset_v"]["value"]) / table["tap_ratio"]["value"]
+    static_trip = (table["vref_v"]["value"] + table["offset_v"]["value"]) / table["tap_ratio"]["value"]
     droop = (env["iload"] + static_trip / table["divider_ohm"]["value"]) / (cout + extra + cfly)
     figures = run_deck(env, compose(env, "bench/crossing.sp", "crossing",
                                     start=static_trip + CROSSING_ABOVE, droop=droop, hold=static_trip,
@@ -313,14 +322,14 @@ def transistor_ripple(env, log):
     deck = compose(env, "bench/regulate.sp", "regulate")
     run_deck(env, deck, [], log)
     record = measure.read_wrdata(env["dir"] / "regulate.dat")
-    return measure.regulate(record, 2e-6)
+    return measure.regulate(record, SETTLE_S)
 
 
 def run_model(table, vin, iload, seed):
     parameters = model.Parameters(table)
     # The model runs the transistor bench's preset output and its 2 us settling, over a longer record.
     converter = model.Converter(parameters, vin, 1.2, seed=seed).run(200e-6, lambda t: iload)
-    return parameters, model.figures(converter, 2e-6)
+    return parameters, model.figures(converter, SETTLE_S)
 
 
 def main(argv=None):

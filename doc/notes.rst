@@ -165,6 +165,9 @@ Whole-macro CPU time
 Phase generator sweep near the 30-minute limit
    The 250 transients of one sweep took about 26 minutes of CPU with 0.1 ns steps, close to the time-out of one run. A 0.25 ns step limit brings a sweep to 12 to 15 minutes, and the least gap at ff_hot moved from 1.18 ns to 1.27 ns, with the interlock's delay cells changed in between.
 
+The model's summary and the datasheet named its figures differently
+   ``make model`` wrote its record figures and ripple distribution under names that the datasheet generator did not read, so the first CI run with both in ``make test`` would have stopped at the datasheet. It was stopped before its end, the summary now carries ``figures`` and ``distribution``, and the generator was run on a real ``make model`` output before the CI run of commit 707e640.
+
 Power-down current at the noise floor
    At tt and 85 C the power-down bench first read -0.29 nA, because the charge error of each clock edge at the default tolerances is of the same size as the leakage. The bench runs with reltol 1e-4, abstol 1e-15 and chgtol 1e-18, which gives a positive current.
 
