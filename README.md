@@ -25,7 +25,7 @@ hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200
 
 ## Results
 
-All figures below come from the CI run of commit 707e640 in a clean clone on 2026-12-25 (`make test`: SIGNOFF PASS for all three configurations, `signoff/comparator.toml`, `signoff/phase_gen.toml` and `signoff/hoist_pump.toml`, 40.4 minutes on 8 cores). The full table, with plots, is in the [datasheet](doc/datasheet.md), which `make datasheet` wrote from that run. The comparator and the phase generator are simulated from their extracted layouts (capacitance only) in every bench that uses them. The divider, power stage and precharge are simulated from their schematics with estimated wire loads, and the sequencer as synthesised kit cells. signoff calls such a run "schematic", because not every block in it is extracted. Rows marked model are figures of the event-driven model, whose parameters come from block benches at the same corner. Where a row has two mismatch seeds, the range over both is given. tt is 1.8 V, 3.3 V, 25 C; ss_cold is 1.62 V, 3.0 V, -40 C; ff_hot is 1.98 V, 3.6 V, 85 C, each with the input voltage and load that the row sets.
+All figures below come from the CI run of commit 707e640 in a clean clone on 2026-12-25 (`make test`: SIGNOFF PASS for all three configurations, `signoff/comparator.toml`, `signoff/phase_gen.toml` and `signoff/hoist_pump.toml`, 40.4 minutes on 8 cores). A later clean-clone CI run of commit 12e518b (41.3 minutes, the same three verdicts) gave identical figures in every row, and the full table, with plots, is in the [datasheet](doc/datasheet.md), which `make datasheet` wrote from that later run. The comparator and the phase generator are simulated from their extracted layouts (capacitance only) in every bench that uses them. The divider, power stage and precharge are simulated from their schematics with estimated wire loads, and the sequencer as synthesised kit cells. signoff calls such a run "schematic", because not every block in it is extracted. Rows marked model are figures of the event-driven model, whose parameters come from block benches at the same corner. Where a row has two mismatch seeds, the range over both is given. tt is 1.8 V, 3.3 V, 25 C; ss_cold is 1.62 V, 3.0 V, -40 C; ff_hot is 1.98 V, 3.6 V, 85 C, each with the input voltage and load that the row sets.
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
