@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while building the design, with its cause and the fix that was taken. Figures of the first cut are from the schematic, and those of its rows come from the CI run of commit e2fcc85 in a clean clone. Later notes name their own runs. The comparator_delay, pulse, precharge and divider benches are design benches that CI does not run, and their figures come from single design runs of them.
+Each failure met while building the design, with its cause and the fix that was taken. Figures of the first cut are from the schematic, and those of its rows come from the CI run of commit e2fcc85 in a clean clone. Later notes name their own runs. The comparator_delay, pulse and divider benches have no rows of their own, but the model bench runs all three at every corner in every CI run and takes its parameters from them. The precharge bench runs only in ``make crossings``. Figures quoted here from any of the four come from single design runs, which each note names.
 
 Comparator
 ----------

@@ -16,9 +16,11 @@ bottom plates (c1) on OUT and VSS.
 Ctrim (12 x 12 um, about 0.3 pF) balances the poly legs'
 own capacitance to substrate, which made the tap lag a
 wake ramp by 15 to 18 mV.} 560 -330 0 0 0.25 0.25 {}
-T {Bottom-plate estimate. Met3 to substrate is 12 aF/um2
-plus 41 aF/um of edge, about 1 % of the MIM capacitance.
-We carry 10 % until extraction to cover the plate's routing.
+T {Bottom-plate estimate on OUT from the kit's Magic extraction
+rules for met3 over field (12.37 aF/um2, 40.99 aF/um of edge),
+each plate 0.2 um larger than its MIM on every side:
+2 x (511 um2 x 12.37 aF + 90.4 um x 40.99 aF) = 20.1 fF for
+the top leg's units and 3.9 fF for Ctrim, so 24 fF in all.
 The lower capacitor's bottom plate is on VSS, so its
 estimate is shorted out.} -760 380 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -260 -420 0 1 {name=p1 lab=OUT}
@@ -159,7 +161,7 @@ N 220 -40 220 270 {lab=TAP}
 N 220 330 220 640 {lab=VSS}
 C {devices/capa.sym} -180 300 0 0 {name=Cbottom_out
 m=1
-value=0.23p
+value=24f
 comment="estimate"}
 N -180 -420 -180 270 {lab=OUT}
 N -180 330 -180 640 {lab=VSS}

@@ -14,9 +14,11 @@ T {flying capacitor, 10 units of 2 pF,
 bottom plate on bot} 60 -120 0 0 0.2 0.2 {}
 T {output capacitor,
 400 units of 2 pF} 640 200 0 0 0.2 0.2 {}
-T {Bottom-plate estimate until extraction. Met3 over field gives about 1 % of CFLY
-(12.4 aF/um2 and 41 aF/um of edge), and we carry 10 % to cover the plate
-over routing and a shield.} 60 300 0 0 0.2 0.2 {}
+T {Bottom-plate estimate until extraction, from the kit's Magic extraction rules
+for met3 over field (12.37 aF/um2, 40.99 aF/um of edge). Each unit's met3 plate
+is 31.83 um square (0.2 um around the MIM): 1013 um2 x 12.37 aF = 12.5 fF plus
+127.3 um x 40.99 aF = 5.2 fF, so 17.7 fF a unit and 0.18 pF for the ten.
+Nothing but substrate may run under CFLY for this to hold.} 60 300 0 0 0.2 0.2 {}
 T {estimated wire load,
 top plate routing} 240 -260 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 320 40 0 0 {name=p_SER lab=SER}
@@ -64,7 +66,7 @@ N 200 120 200 170 {lab=bot}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 130 0 0 {name=COUT[399:0] model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
 N 600 -20 600 100 {lab=VOUT}
 N 600 160 600 280 {lab=VSS}
-C {devices/capa.sym} 200 200 0 0 {name=Cbottom_fly value=2p m=1}
+C {devices/capa.sym} 200 200 0 0 {name=Cbottom_fly value=0.18p m=1}
 N 200 230 200 280 {lab=VSS}
 C {devices/capa.sym} 280 -130 0 0 {name=Cwire_top value=20f m=1}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l6 lab=VSS}
