@@ -24,18 +24,23 @@ vinn inn_src 0 0.8
 rinn inn_src inn 10k
 cinn inn 0 2p
 
-* Input pair, one device a finger, in the drawn order INP INP INN INN INN INN INP INP.
-* The sa and sb values (um) are the distances from each gate to the ends of the pair's
-* diffusion in layout/comparator.tcl, and must follow it: 1 um gates at a 1.29 um pitch,
-* 0.29 um of diffusion beyond each end gate. Junction areas are the sheet's, a finger each.
-xp0 dip inp cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*0.29} sb={lod*9.32} sd=0.29
-xp1 dip inp cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*1.58} sb={lod*8.03} sd=0.29
-xn2 din inn cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*2.87} sb={lod*6.74} sd=0.29
-xn3 din inn cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*4.16} sb={lod*5.45} sd=0.29
-xn4 din inn cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*5.45} sb={lod*4.16} sd=0.29
-xn5 din inn cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*6.74} sb={lod*2.87} sd=0.29
-xp6 dip inp cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*8.03} sb={lod*1.58} sd=0.29
-xp7 dip inp cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*9.32} sb={lod*0.29} sd=0.29
+* Input pair, one device a finger, in the drawn order INP INP INN INN INN INN INP INP,
+* between two dummy fingers at each end. The sa and sb values (um) are the distances
+* from each gate to the ends of the pair's diffusion in layout/comparator.tcl, and must
+* follow it: 1 um gates at a 1.29 um pitch, 0.29 um of diffusion beyond each end gate.
+* Junction areas are the sheet's, a finger each.
+xp2 dip inp cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*2.87} sb={lod*11.9} sd=0.29
+xp3 dip inp cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*4.16} sb={lod*10.61} sd=0.29
+xn4 din inn cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*5.45} sb={lod*9.32} sd=0.29
+xn5 din inn cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*6.74} sb={lod*8.03} sd=0.29
+xn6 din inn cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*8.03} sb={lod*6.74} sd=0.29
+xn7 din inn cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*9.32} sb={lod*5.45} sd=0.29
+xp8 dip inp cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*10.61} sb={lod*4.16} sd=0.29
+xp9 dip inp cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 sa={lod*11.9} sb={lod*2.87} sd=0.29
+
+* inner end dummies, which share CS; the outer ones are wholly on VSS
+xdum1 0 0 cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdum2 0 0 cs 0 sky130_fd_pr__nfet_01v8 l=1 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * clocked tail and the stop device, held on as it is until the latch decides
 xtail cs clk csx 0 sky130_fd_pr__nfet_01v8 l=0.7 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

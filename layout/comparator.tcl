@@ -21,14 +21,18 @@ proc place {name device x y params} {
 # room for the three tracks (CS, then DIP and DIN) that run over the pair.
 set pair {w 2.5 l 1 nf 2 topc 0 botc 1 diffcov 60 viasrc 60 viadrn 60}
 
-# Input pair A B B A. Neighbours share their source diffusion, and the dummies stand
-# apart because every one of their terminals is on VSS.
-place Mdum1   nfet_01v8 -7.1  0 $pair
+# Input pair A B B A in one diffusion, where neighbours share their source. Two dummy
+# fingers at each end put every active finger at least 2.87 um from a diffusion edge,
+# which brings the stress effect's offset from about 5 mV to under 1 mV
+# (bench/pair_offset.sp holds the drawn distances). The dummies share the pair's end
+# source and have gate and other diffusion on VSS. Diffusion on CS slowed the decision
+# by 0.3 ns at ss_cold.
+place Mdum1   nfet_01v8 -6.45 0 $pair
 place Minp1   nfet_01v8 -3.87 0 $pair
 place Minn1   nfet_01v8 -1.29 0 $pair
 place Minn2   nfet_01v8  1.29 0 $pair
 place Minp2   nfet_01v8  3.87 0 $pair
-place Mdum2   nfet_01v8  7.1  0 $pair
+place Mdum2   nfet_01v8  6.45 0 $pair
 
 # tail, stop device and clock inverter pull-down beside the pair
 place Mstop   nfet_01v8 -11.1 0.5 {w 1 l 0.15 topc 1 botc 0}
@@ -136,10 +140,16 @@ set nets {
     VSS  metal1 {-12.2 -4.3  -11.6 -4.3}
     VSS  metal1 {12.2 -2.8  11.6 -2.8}
     VSS  metal1 {12.2 -4.3  11.6 -4.3}
-    VSS  via1   {-11.6 -2.8  -11.6 -4.3  11.6 -2.8  11.6 -4.3  -7.1 -2.8  7.1 -2.8}
+    VSS  via1   {-11.6 -2.8  -11.6 -4.3  11.6 -2.8  11.6 -4.3  -6.45 -2.8  6.45 -2.8}
     VSS  mcon   {-12.2 -2.8  -12.2 -4.3  12.2 -2.8  12.2 -4.3}
-    VSS  metal1 {-7.1 -1.37  -7.1 -2.8}
-    VSS  metal1 {7.1 -1.37  7.1 -2.8}
+    VSS  metal1 {-7.74 -1.37  -5.44 -1.37}
+    VSS  metal1 {5.44 -1.37  7.74 -1.37}
+    VSS  metal1 {-6.45 0  -6.45 -2.8}
+    VSS  metal1 {6.45 0  6.45 -2.8}
+    VSS  metal1 {-7.74 0  -7.74 -1.37}
+    VSS  metal1 {7.74 0  7.74 -1.37}
+    VSS  metal1 {-5.8 1.4  -5.8 -1.37}
+    VSS  metal1 {5.8 1.4  5.8 -1.37}
 
     CS   metal2 {-9.205 -0.325  5.16 -0.325}
     CS   metal2 {-9.205 -0.445  5.16 -0.445}
@@ -284,10 +294,6 @@ foreach {net layer points} $nets {
         path $layer $points
     }
 }
-
-# dummies: gate, drain, source and body on VSS
-rect metal1 -8.505 -1.485 -5.695 1.815
-rect metal1 5.695 -1.485 8.505 1.815
 
 # ports
 proc pin {name layer x y} {

@@ -73,6 +73,29 @@ N 240 -330 240 -420 {lab=INN}
 N 240 -420 220 -420 {lab=INN}
 N -420 -360 420 -360 {lab=CS}
 C {devices/lab_wire.sym} -90 -360 0 0 {name=l6 lab=CS}
+T {end dummies: two fingers abutted at each end
+of the pair's diffusion, so no active finger is
+nearer than 2.87 um to a diffusion edge. Only
+the inner one shares CS, to keep CS light.
+The outer finger is all VSS and not drawn.} -560 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -180 0 0 {name=Mdum1 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -400 -180 -440 -180 {lab=VSS}
+C {devices/lab_pin.sym} -440 -180 0 0 {name=l39 lab=VSS}
+N -360 -180 -320 -180 {lab=VSS}
+C {devices/lab_pin.sym} -320 -180 0 1 {name=l40 lab=VSS}
+N -360 -210 -360 -240 {lab=VSS}
+C {devices/lab_pin.sym} -360 -240 0 1 {name=l41 lab=VSS}
+N -360 -150 -360 -120 {lab=CS}
+C {devices/lab_pin.sym} -360 -120 0 1 {name=l42 lab=CS}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -180 0 1 {name=Mdum2 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 400 -180 440 -180 {lab=VSS}
+C {devices/lab_pin.sym} 440 -180 0 1 {name=l43 lab=VSS}
+N 360 -180 320 -180 {lab=VSS}
+C {devices/lab_pin.sym} 320 -180 0 0 {name=l44 lab=VSS}
+N 360 -210 360 -240 {lab=VSS}
+C {devices/lab_pin.sym} 360 -240 0 0 {name=l45 lab=VSS}
+N 360 -150 360 -120 {lab=CS}
+C {devices/lab_pin.sym} 360 -120 0 0 {name=l46 lab=CS}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=Mtail1 L=0.7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 0 -330 0 -360 {lab=CS}
 N 0 -270 0 -230 {lab=CSX}
