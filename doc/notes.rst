@@ -92,6 +92,9 @@ Comparator 5.59 ns slow at ss_cold in its first floorplan
 Systematic offset of 0.9 mV from the comparator's wiring
    The ABBA input pair mirrors onto itself, not DIP onto DIN, so the DIP, CS and DIN tracks stacked over it, together with the ND, CLKB and latch wiring above, gave DIP about 0.25 fF more to VSS and unequal coupling to the switching nets. Each fF of imbalance on the first-stage nodes moves the trip point by about 3 mV, and the nominal offset of the extracted comparator was 1.90 mV against 1.01 mV on the schematic. DIP and DIN now swap lanes twice over the pair, so each sees the same neighbours for equal lengths, ND runs over the top on both sides, and a VSS strip screens the pair from the stage above. The nominal offset is then 1.29 mV and the 30-sample mean at tt +0.82 mV against +0.65 mV on the schematic (``signoff sim`` of the offset bench). The price is capacitance between DIP and DIN, which took the single-edge delay at ss_cold from 4.80 to 4.91 ns against its 5 ns row.
 
+Diffusion-edge offset of the input pair
+   The ABBA pair was one eight-finger diffusion with the INP fingers at both ends, 0.29 um from its edges, and the dummies stood on islands of their own. The kit's nfet_01v8 model carries the stress effect, but the sheets give sa = sb = 0 and Magic's extraction writes none, so no run saw it. A bench of the first stage with each finger's drawn sa and sb (``bench/pair_offset.sp``) gave 5.09, 5.07 and 5.11 mV at the tap at tt, ss_cold and ff_hot for the old layout, about 7.6 mV at the output and of one sign. Two dummy fingers now sit at each end of the same diffusion, so no active finger is nearer than 2.87 um to an edge, and the bench gives 0.71 mV at every corner, with 0.00 mV when sa = sb = 0 (single ``signoff sim`` runs of the bench on both layouts). It is a row of our own, pair_offset, at most 1 mV. At first all the dummies' diffusion was on CS. That added about 10 fF there and took the decision delay at ss_cold from 4.91 to 5.22 ns, over its 5 ns row. Now only the inner dummy finger shares CS and the rest is on VSS, which gives 4.94 ns (3.98 ns at tt and 3.48 ns at ff_hot, ``signoff run signoff/comparator.toml``). The VSS strip that screens the pair had reached VSS only through the old dummies' metal, and LVS found the NOR pull-downs' sources cut off, so the strip now has a riser at each end. With the same seeds, the 30-sample offset at tt reads 2.41 mV of sigma with a mean of +1.57 mV, against 2.79 and -0.07 mV for the old layout, while the nominal offset of the extracted comparator moved only from 1.04 to 1.06 mV. We read the change of sigma as new mismatch draws, because the extraction renumbered the devices. Kickback is unchanged at 4.73, 4.46 and 5.39 mV.
+
 Kickback grew on the extracted comparator
    The kickback bench gave 5.2, 4.7 and 6.3 mV at tt, ss_cold and ff_hot with the first extracted comparator (5.0 mV at tt after the wiring was balanced), against 4.1, 3.8 and 5.1 mV on the schematic. Giving the input pair's contacts less coverage cut the coupling from INP to DIP and CS by a third and hardly moved the figure. Removing groups of extracted capacitors showed that most of the rise comes from the slower decision, which leaves the first stage integrating longer. The stretch row stays missed and listed in ``signoff/pending``.
 
