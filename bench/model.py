@@ -20,7 +20,13 @@ PULSE_VINS = (3.0, 3.3, 3.6)
 # The crossing bench's ramp starts above the offset bench's trip level and runs well below it.
 CROSSING_START = 300e-9
 CROSSING_ABOVE = 8e-3
-CROSSING_BELOW = 30e-3
+CROSSING_BELOW = 12e-3
+# Near the trip the latch regenerates slowly, and where one crossing lands within a clock's
+# droop is chance, so one run's series phase ranged from 2.7 to 11.0 ns at ss_cold. After a
+# first run finds the crossing, short runs start three clocks' droop above it, each a further
+# fraction of one clock's droop higher, and the model takes their mean.
+CROSSING_PHASES = 8
+CROSSING_LEAD_STEPS = 3
 # Figures are taken from the first pulse start after the transistor bench's settling time.
 SETTLE_S = 2e-6
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -301,17 +307,27 @@ def parameters(env, log):
     # first pulse after the tap crosses the trip point at this run's droop rate
     static_trip = (table["vref_v"]["value"] + table["offset_v"]["value"]) / table["tap_ratio"]["value"]
     droop = (env["iload"] + static_trip / table["divider_ohm"]["value"]) / (cout + extra + cfly)
-    figures = run_deck(env, compose(env, "bench/crossing.sp", "crossing",
-                                    start=static_trip + CROSSING_ABOVE, droop=droop, hold=static_trip,
-                                    ramp_from=CROSSING_START,
-                                    stop=CROSSING_START + (CROSSING_ABOVE + CROSSING_BELOW) / droop),
-                       ["series_loop_ns", "crossing_v"], log)
-    if figures["crossing_v"] > static_trip + CROSSING_ABOVE - 2 * droop * model.CLOCK_PERIOD:
-        raise BenchError("crossing.sp pulsed at the start of its ramp, so it saw no crossing")
+    step = droop * model.CLOCK_PERIOD
+
+    def crossing(name, start, below):
+        figures = run_deck(env, compose(env, "bench/crossing.sp", name, start=start, droop=droop,
+                                        hold=static_trip, ramp_from=CROSSING_START,
+                                        stop=CROSSING_START + (start - below) / droop),
+                           ["series_loop_ns", "crossing_v"], log)
+        if figures["crossing_v"] > start - 2 * step:
+            raise BenchError(f"{name}.sp pulsed at the start of its ramp, so it saw no crossing")
+        return figures
+
+    found = crossing("crossing", static_trip + CROSSING_ABOVE, static_trip - CROSSING_BELOW)["crossing_v"]
+    phases = [crossing(f"crossing_{phase}", found + step * (CROSSING_LEAD_STEPS + phase / CROSSING_PHASES),
+                       found - CROSSING_LEAD_STEPS * step)
+              for phase in range(CROSSING_PHASES)]
+
     # The tap reads low somewhere in the last clock's droop, so the trip is taken half a step above.
-    put("trip_shift_v", figures["crossing_v"] + droop * model.CLOCK_PERIOD / 2 - static_trip, "V",
-        "bench/crossing.sp crossing_v, against the offset bench's trip level")
-    put("crossing_series_s", figures["series_loop_ns"] * 1e-9, "s", "bench/crossing.sp series_loop_ns")
+    put("trip_shift_v", float(np.mean([figures["crossing_v"] for figures in phases])) + step / 2 - static_trip,
+        "V", f"bench/crossing.sp crossing_v, mean of {CROSSING_PHASES} ramp phases, against the offset bench's trip level")
+    put("crossing_series_s", float(np.mean([figures["series_loop_ns"] for figures in phases])) * 1e-9, "s",
+        f"bench/crossing.sp series_loop_ns, mean of {CROSSING_PHASES} ramp phases")
     put("crossing_vin_v", env["vin"], "V", "the run's input voltage, at which bench/crossing.sp ran")
     return table
 
