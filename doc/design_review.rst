@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reading and hand calculation, and a second reading of the plan added one case on the interlock. Cases 10 to 16 come from a review of the first whole macro, made by reading its netlists, benches and measurement code and by a clean-clone CI run, and from a reading of the planned next work. Each case below is a fault that was shown with a concrete failing condition. The last column names the bench, row or run that now covers it. Rows are those of ``signoff/hoist_pump.toml`` and its locked limits.
+The plan was reviewed against the specification before any circuit was drawn, by reading and hand calculation, and a second reading of the plan added one case on the interlock. Cases 10 to 16 come from a review of the first whole macro, made by reading its netlists, benches and measurement code and by a clean-clone CI run, and from a reading of the planned next work. Cases 17 to 24 come from a review of the signed-off macro (commit 12e518b), made by reading its netlists, layout scripts and benches, by a clean-clone CI run and by short simulations of cases that no bench covered, and from a reading of the next planned work. Cases 20 to 22 are the plan's and stand as the plan has them until the 3:2 mode is built. Each case below is a fault that was shown with a concrete failing condition. The last column names the bench, row or run that now covers it. Rows are those of ``signoff/hoist_pump.toml`` and its locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +93,47 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - medium
      - New rows share existing runs, the analog configurations use single-edge decks, and the model's fault row will run the model alone.
      - ``runs/cpu.csv`` at each landing.
+
+   * - 17
+     - At tt, with VIN ramped to 3.3 V in 5 us while VCTL, EN and CLK sit at 0 and 120 kOhm loads the output, VOUT reached 2.79 V at 10 us and 3.2 V at 25 us, and VIN drew 53 uA. Both inputs of every level shifter sit at 0, so PREH settled at VIN with the precharge switch on, and SER settled with S1 and S2 on. Once VCTL and EN came up, the output still read 2.6 V 10 us later with PG high.
+     - high
+     - A guard in the phase generator's VIN domain holds PREH low, SER low and PAR high while VCTL is absent, whatever EN and CLK do.
+     - Supply-order bench at every corner: rows supply_order_output_rise, supply_order_vin_current, supply_order_output_low, supply_order_output_high and supply_order_power_good. Row powerdown_current for the guard's standing current.
+   * - 18
+     - The ABBA input pair was one eight-finger diffusion with the INP devices 0.29 um from its edges, and the dummies stood apart. With the drawn sa, sb and sd, the kit's stress model puts 5.2 mV between the pair's thresholds, 7.8 mV at VOUT and of one sign on every part, which moves the mean at 3.6 V and 10 uA from 1.219 V to about 1.227 V. No run saw it, because the sheets give sa = sb = 0 and Magic's extraction writes none.
+     - medium
+     - Two VSS-gated dummy fingers abut each end of the pair's diffusion, so no active finger is nearer than 2.87 um to an edge.
+     - Row pair_offset (at most 1 mV at the tap) at every corner, on a bench of the first stage with the drawn sa and sb.
+   * - 19
+     - The flying capacitor's bottom-plate estimate was 2 pF, ten times what the kit's met3 figures (12.37 aF/um2, 40.99 aF/um) give for the ten units. It cost about 14 uW at 3.3 V and 100 uA, so the efficiency rows, the model's bottom-plate term and the loss breakdown in the notes all rested on it.
+     - medium
+     - The sheets carry the kit's figure with its calculation beside it (0.18 pF for CFLY, 24 fF on the divider's output), until the power stage is drawn and extracted.
+     - Rows efficiency and efficiency_stretch; the model's bottom_plate_f, read from the run's netlist; row model_ripple_agreement.
+   * - 20
+     - In the planned 3:2 mode at 3.0 V each half holds 1.8 V after a series phase. With S3a and S5 closed before S4b, b2 is driven towards -2.4 V, and with S4b and S5 before S3a, t1 goes to 3.6 V, above the n-well of S1a.
+     - high
+     - The plan closes S4b first, then S5 and S3a together, opens them in reverse, and makes S4b much the strongest of the three.
+     - Not built. The 3:2 mode stands in ``signoff/pending`` as a part not built, and its plate rows (b1 and b2 at least -0.25 V, t1 at most VIN + 0.25 V) come with it.
+   * - 21
+     - A p-well held at VOUT cannot serve S2a and S2b, because b1 and b2 fall to 0.6 V and 0 V in the 3:2 parallel phase. A PMOS to VOUT gets about 1.16 V of gate drive against its body, and a gate boosted to 2 VIN puts 6.0 V on the oxide at 3.6 V. The settled capacity at 2.5 V is 456 uA, not 500.
+     - high
+     - The plan bootstraps S2a and S2b on their own sources, puts S3a in a p-well on VOUT, and targets 250 uA of capacity at 2.5 V, ss_cold.
+     - Not built. The pulse bench in 3:2 at 2.5 V, ss_cold comes with the split power stage, which ``signoff/pending`` lists.
+   * - 22
+     - A change from 2:1 to 3:2 while PAR is high lets PAR21 fall as PAR32 rises from the same edge, and for that overlap S3b, S5 and S4a join VOUT to VSS with no capacitor in the path.
+     - medium
+     - The plan opens the ratio latch only while SER is confirmed high and every PAR-group gate is confirmed low, so a change takes effect in the next series phase.
+     - Not built. The ratio-change bench with a gap row on every PAR-group gate comes with the 3:2 mode.
+   * - 23
+     - A guard on the precharge alone still moves VOUT. At ff_hot, with VIN ramped to 3.6 V and VCTL at 0, S1 and S2 left on let the flying capacitor couple 20 pF x 2.6 V / 823 pF, about 63 mV, onto the output.
+     - medium
+     - The guard also holds S1 and S2 off (SER low) and the stage in its parallel phase.
+     - Row supply_order_output_rise (at most 50 mV) at every corner.
+   * - 24
+     - Benches other than regulate took 89 core-minutes, so the supply-order bench and the 3:2 rows at every corner would leave under 30 core-minutes for the regulate records within 150.
+     - high
+     - Regulate records sized by the pulses that they need, and the whole CI run held to 150 core-minutes with the 2:1 rows and the supply-order bench, and to 180 with the 3:2 rows.
+     - ``runs/cpu.csv`` and the CPU line that ``.ci/run`` prints at each landing.
 
 A proposal to cut CFLY to 14 pF was not taken, because the specification sets a 20 pF flying capacitor.
 
