@@ -52,8 +52,14 @@ set width(m1) 0.26
 set width(m2) 0.16
 set width(m3) 0.34
 set width(m3v) 0.34
+set width(drop) 0.16
+set width(v2) 0
 
-# device placement: instance, device, w, l, x, y (ring centre)
+# device placement: instance, device, w, l, x, y (ring centre), and the ring bottom
+# where it is not the row's
+# The supply guard's stack and detector close the VIN and VSS groups on the right. Its
+# pull-downs on ls_pre and ls_ser sit in the channel over their own latch nets, so that
+# those nets gain no long wire.
 set devices {
     {x23_m3 nfet_g5v0d10v5 4 0.5 3.665 4.81}
     {x23_m4 nfet_g5v0d10v5 4 0.5 5.835 4.81}
@@ -99,6 +105,12 @@ set devices {
     {x22_m8 pfet_g5v0d10v5 1 0.5 116.195 3.335}
     {xmparp0 pfet_g5v0d10v5 2 0.5 118.365 3.835}
     {xmparp1 pfet_g5v0d10v5 8 0.5 120.535 6.835}
+    {xmgd pfet_g5v0d10v5 0.42 4 124.455 3.045}
+    {xmgs pfet_g5v0d10v5 0.42 4 130.125 3.045}
+    {xmgn nfet_g5v0d10v5 1 0.5 135.645 3.31}
+    {xmgpar nfet_g5v0d10v5 0.42 0.5 137.815 3.02}
+    {xmgpre nfet_g5v0d10v5 0.42 0.5 10.5 13.02 12}
+    {xmgser nfet_g5v0d10v5 0.42 0.5 45.7 13.02 12}
 }
 
 # cell row: instance, cell, x
@@ -165,7 +177,8 @@ set row {
 }
 
 # nets, each a trunk {net m3 x1 x2 y} with branches {net m2 x y_pin y_trunk contact},
-# a few drain bridges {net m1 x1 x2 y} and drops to the bottom edge {net m3v x y1 y2}
+# a few drain bridges and straps {net m1 x1 x2 y}, drops to the bottom edge {net m3v x y1 y2},
+# source drops between two first-metal straps {net drop x y1 y2} and lone vias {net v2 x y}
 # Device nets run on low tracks over their own cluster, two channel pitches apart.
 # Of the two nets on a device's gate and drain one takes a low track, because their
 # side-by-side branches were most of the load. Neighbouring trunks are chosen to switch
@@ -310,10 +323,11 @@ set wires {
     {dpar_0 m2 97.455 6.93 9.4 gate}
     {dpar_0 m2 118.76 3.655 9.4 via1}
     {dpar_0 m2 120.535 10.975 9.4 gate}
-    {ls_parb m3 91.17 116.365 11.0}
+    {ls_parb m3 91.17 138.38 11.0}
     {ls_parb m2 91.34 4.655 11.0 via1}
     {ls_parb m2 112.25 3.155 11.0 via1}
     {ls_parb m2 116.195 3.975 11.0 gate}
+    {ls_parb m2 138.21 2.865 11.0 via1}
     {x22_inb m3 92.945 114.195 12.6}
     {x22_inb m2 93.115 6.93 12.6 gate}
     {x22_inb m1 101.955 102.49 2.8}
@@ -327,6 +341,28 @@ set wires {
     {ls_par m2 111.855 3.975 15.8 gate}
     {ls_par m2 116.59 3.155 15.8 via1}
     {ls_par m2 118.365 4.975 15.8 gate}
+
+    {guard_a m3 124.285 128.15 7.8}
+    {guard_a m2 124.455 3.395 7.8 gate}
+    {guard_a m2 126.6 2.865 7.8 via1}
+    {guard_a m2 127.98 2.865 7.8 via1}
+    {VCTL m3 129.955 135.815 9.4}
+    {VCTL m2 130.125 3.395 9.4 gate}
+    {VCTL m2 135.645 3.93 9.4 gate}
+    {VCTL v2 133.9 -0.6}
+    {VCTL m3v 133.9 -0.6 9.4}
+    {guard m3 10.33 137.985 19.8}
+    {guard m2 10.5 13.35 19.8 gate}
+    {guard m2 45.7 13.35 19.8 gate}
+    {guard m2 132.27 2.865 19.8 via1}
+    {guard m2 136.04 3.155 19.8 via1}
+    {guard m2 137.815 3.35 19.8 gate}
+    {ls_pre m2 10.895 12.865 11.0 via1}
+    {ls_ser m2 46.095 12.865 9.4 via1}
+    {VSS m1 9.3 11.7 12}
+    {VSS drop 9.6 12 2}
+    {VSS m1 44.5 46.9 12}
+    {VSS drop 44.8 12 2}
 
     {OUTP m3 0 38.09 20.6}
     {OUTP m2 37.92 35.27 20.6 pin}
@@ -439,7 +475,8 @@ set straps {
     {VCTL 81.77 88.24}
     {VSS 89.88 102.64}
     {VCTL 103.84 105.42}
-    {VIN 108.62 121.6}
+    {VIN 108.62 132.9}
+    {VSS 134.4 139.0}
 }
 
 # straps down to their buses: net, x, y
@@ -455,6 +492,7 @@ set stubs {
     {VSS 96.46 1}
     {VCTL 104.83 -0.6}
     {VIN 115.31 0.2}
+    {VSS 136.7 1}
 }
 
 # sources tied to their strap: net, x1, y1, x2, y2
@@ -497,15 +535,20 @@ set sources {
     {VIN 113.515 2 113.745 2.655}
     {VIN 117.855 2 118.085 2.655}
     {VIN 120.025 2 120.255 2.655}
+    {VIN 122.195 2 122.425 2.655}
+    {VSS 135.135 2 135.365 2.655}
+    {VSS 137.305 2 137.535 2.655}
+    {VSS 9.99 12 10.22 12.655}
+    {VSS 45.19 12 45.42 12.655}
 }
 
 # floorplan
-set vin_wells {{18.695 1.525 30.455 6.145} {54.225 1.525 72.495 8.145} {108.145 1.525 122.075 12.145}}
+set vin_wells {{18.695 1.525 30.455 6.145} {54.225 1.525 72.495 8.145} {108.145 1.525 133.415 12.145}}
 set ring_bottom 2
 set row_y 34.07
 set row_left 4.14
 set row_right 116.38
-set right 124.04
+set right 141.17
 set trunks [dict create CLK 31.07 CKE 26.6 RUN 25.1 PRE 23.6 OUTP 20.6 OUTN 22.1 DEC 28.1 CCLK 29.6 ser_go 11.0 ls_ser 9.4 ser_cmd 28.67 par_cmd 19.0]
 # outputs leave by the bottom edge: net, x and y of a via on the driver's drain branch
 set bottom_ports {
@@ -552,8 +595,11 @@ foreach entry $straps {
     rect metal1 $x1 [expr {$ring_bottom - 0.2}] $x2 [expr {$ring_bottom + 0.2}]
 }
 foreach entry $devices {
-    lassign $entry name device w l x y
-    pad viali $x $ring_bottom 0.17 0.17
+    lassign $entry name device w l x y bottom
+    if {$bottom eq ""} {
+        set bottom $ring_bottom
+    }
+    pad viali $x $bottom 0.17 0.17
 }
 
 # supply buses under the device row, VSS up the right edge and VCTL up the left
@@ -600,6 +646,16 @@ foreach entry $wires {
         m3v {
             lassign $entry net kind x y1 y2
             rect metal3 [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]
+        }
+        drop {
+            lassign $entry net kind x y1 y2
+            rect metal2 [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]
+            contact via1 $x $y1
+            contact via1 $x $y2
+        }
+        v2 {
+            lassign $entry net kind x y
+            contact via2 $x $y
         }
     }
 }

@@ -445,4 +445,74 @@ N 440 1680 480 1680 {lab=ls_preb}
 N 440 1820 480 1820 {lab=ls_preb}
 N 520 1710 520 1790 {lab=PREH}
 N 520 1750 660 1750 {lab=PREH}
-T {OUTB of the PAR shifter and OUT of the PREH shifter are left open} 20 1960 0 0 0.2 0.2 {}
+T {OUTB of the PAR shifter and OUT of the PREH shifter go only to the supply guard} 20 1960 0 0 0.2 0.2 {}
+
+T {Supply guard: holds PREH low, SER low and PAR high while VCTL is absent} 1150 380 0 0 0.3 0.3 {}
+T {The stack is starved so that it draws tens of nA at most with VCTL present.
+With VCTL absent it still takes guard to VIN, because nothing else loads it.} 1150 420 0 0 0.2 0.2 {}
+N 1180 520 1420 520 {lab=VIN}
+C {devices/lab_pin.sym} 1180 520 0 0 {name=l89 lab=VIN}
+N 1180 900 1420 900 {lab=VSS}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l90 lab=VSS}
+T {diode, takes a threshold off the
+switch's drive; 4 um of the 8 um
+stack here draws least} 1320 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 580 0 0 {name=MGD W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1280 550 1280 520 {lab=VIN}
+N 1280 580 1300 580 {lab=VIN}
+N 1300 580 1300 520 {lab=VIN}
+N 1280 610 1280 670 {lab=guard_a}
+N 1240 580 1220 580 {lab=guard_a}
+N 1220 580 1220 630 {lab=guard_a}
+N 1220 630 1280 630 {lab=guard_a}
+C {devices/lab_wire.sym} 1280 640 0 0 {name=l91 lab=guard_a}
+T {switch, 24 nA at 1.62 V with
+3.6 V, ff, 85 C; 5 nA at 1.98 V} 1320 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 700 0 0 {name=MGS W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1280 700 1300 700 {lab=VIN}
+C {devices/lab_pin.sym} 1300 700 0 1 {name=l92 lab=VIN}
+N 1240 700 1180 700 {lab=VCTL}
+N 1180 700 1180 820 {lab=VCTL}
+C {devices/lab_pin.sym} 1180 760 0 0 {name=l93 lab=VCTL}
+N 1280 730 1280 790 {lab=guard}
+T {detector, wins over the stack
+at 1.62 V, ss, -40 C} 1320 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 820 0 0 {name=MGN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1180 820 1240 820 {lab=VCTL}
+N 1280 850 1280 900 {lab=VSS}
+N 1280 820 1300 820 {lab=VSS}
+N 1300 820 1300 900 {lab=VSS}
+N 1280 760 1480 760 {lab=guard}
+C {devices/lab_wire.sym} 1400 760 0 0 {name=l94 lab=guard}
+T {pull-downs on the latch nodes, the cross-coupled
+PMOS then complete the rest state} 1560 480 0 0 0.2 0.2 {}
+N 1480 540 1480 920 {lab=guard}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 600 0 0 {name=MGSER W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1480 600 1520 600 {lab=guard}
+N 1560 630 1560 650 {lab=VSS}
+N 1560 600 1580 600 {lab=VSS}
+N 1580 600 1580 650 {lab=VSS}
+N 1560 650 1580 650 {lab=VSS}
+C {devices/lab_pin.sym} 1580 650 0 1 {name=l95 lab=VSS}
+N 1560 570 1560 550 {lab=ls_ser}
+C {devices/lab_pin.sym} 1560 550 0 1 {name=l105 lab=ls_ser}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 740 0 0 {name=MGPRE W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1480 740 1520 740 {lab=guard}
+N 1560 770 1560 790 {lab=VSS}
+N 1560 740 1580 740 {lab=VSS}
+N 1580 740 1580 790 {lab=VSS}
+N 1560 790 1580 790 {lab=VSS}
+C {devices/lab_pin.sym} 1580 790 0 1 {name=l96 lab=VSS}
+N 1560 710 1560 690 {lab=ls_pre}
+C {devices/lab_pin.sym} 1560 690 0 1 {name=l106 lab=ls_pre}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 880 0 0 {name=MGPAR W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1480 880 1520 880 {lab=guard}
+N 1560 910 1560 930 {lab=VSS}
+N 1560 880 1580 880 {lab=VSS}
+N 1580 880 1580 930 {lab=VSS}
+N 1560 930 1580 930 {lab=VSS}
+C {devices/lab_pin.sym} 1580 930 0 1 {name=l97 lab=VSS}
+N 1560 850 1560 830 {lab=ls_parb}
+C {devices/lab_pin.sym} 1560 830 0 1 {name=l107 lab=ls_parb}
+T {minimum size, leaks pA when off, and
+each node it holds sits at 0 at rest} 1620 620 0 0 0.2 0.2 {}
