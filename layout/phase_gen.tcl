@@ -57,9 +57,10 @@ set width(v2) 0
 
 # device placement: instance, device, w, l, x, y (ring centre), and the ring bottom
 # where it is not the row's
-# The supply guard's stack and detector close the VIN and VSS groups on the right. Its
-# pull-downs on ls_pre and ls_ser sit in the channel over their own latch nets, so that
-# those nets gain no long wire.
+# The supply guard's detector, latch and capacitors close the VIN and VSS groups on the
+# right. Its pull-downs on ls_pre and ls_ser sit in the channel over their own latch nets,
+# so that those nets gain no long wire, and the guard wire steps up to a second track at
+# 72 um to stay clear of OUTP.
 set devices {
     {x23_m3 nfet_g5v0d10v5 4 0.5 3.665 4.81}
     {x23_m4 nfet_g5v0d10v5 4 0.5 5.835 4.81}
@@ -107,8 +108,14 @@ set devices {
     {xmparp1 pfet_g5v0d10v5 8 0.5 120.535 6.835}
     {xmgd pfet_g5v0d10v5 0.42 4 124.455 3.045}
     {xmgs pfet_g5v0d10v5 0.42 4 130.125 3.045}
-    {xmgn nfet_g5v0d10v5 1 0.5 135.645 3.31}
-    {xmgpar nfet_g5v0d10v5 0.42 0.5 137.815 3.02}
+    {xmgpq pfet_g5v0d10v5 0.42 4 135.795 3.045}
+    {xmgpp pfet_g5v0d10v5 1 0.5 139.715 3.335}
+    {xmgcp pfet_g5v0d10v5 4 4 143.635 4.835}
+    {xmgn nfet_g5v0d10v5 1 0.5 149.155 3.31}
+    {xmgnq nfet_g5v0d10v5 1 0.5 151.325 3.31}
+    {xmgnp nfet_g5v0d10v5 4 0.5 153.495 4.81}
+    {xmgpar nfet_g5v0d10v5 0.42 0.5 155.665 3.02}
+    {xmgcq nfet_g5v0d10v5 2 2 158.585 3.81}
     {xmgpre nfet_g5v0d10v5 0.42 0.5 10.5 13.02 12}
     {xmgser nfet_g5v0d10v5 0.42 0.5 45.7 13.02 12}
 }
@@ -323,11 +330,11 @@ set wires {
     {dpar_0 m2 97.455 6.93 9.4 gate}
     {dpar_0 m2 118.76 3.655 9.4 via1}
     {dpar_0 m2 120.535 10.975 9.4 gate}
-    {ls_parb m3 91.17 138.38 11.0}
+    {ls_parb m3 91.17 156.23 11.0}
     {ls_parb m2 91.34 4.655 11.0 via1}
     {ls_parb m2 112.25 3.155 11.0 via1}
     {ls_parb m2 116.195 3.975 11.0 gate}
-    {ls_parb m2 138.21 2.865 11.0 via1}
+    {ls_parb m2 156.06 2.865 11.0 via1}
     {x22_inb m3 92.945 114.195 12.6}
     {x22_inb m2 93.115 6.93 12.6 gate}
     {x22_inb m1 101.955 102.49 2.8}
@@ -346,17 +353,31 @@ set wires {
     {guard_a m2 124.455 3.395 7.8 gate}
     {guard_a m2 126.6 2.865 7.8 via1}
     {guard_a m2 127.98 2.865 7.8 via1}
-    {VCTL m3 129.955 135.815 9.4}
+    {VCTL m3 129.955 153.665 9.4}
     {VCTL m2 130.125 3.395 9.4 gate}
-    {VCTL m2 135.645 3.93 9.4 gate}
+    {VCTL m2 149.155 3.93 9.4 gate}
+    {VCTL m2 153.495 6.93 9.4 gate}
     {VCTL v2 133.9 -0.6}
     {VCTL m3v 133.9 -0.6 9.4}
-    {guard m3 10.33 137.985 19.8}
-    {guard m2 10.5 13.35 19.8 gate}
-    {guard m2 45.7 13.35 19.8 gate}
-    {guard m2 132.27 2.865 19.8 via1}
-    {guard m2 136.04 3.155 19.8 via1}
-    {guard m2 137.815 3.35 19.8 gate}
+    {guard_sense m3 132.1 151.495 12.6}
+    {guard_sense m2 132.27 2.865 12.6 via1}
+    {guard_sense m2 149.55 3.155 12.6 via1}
+    {guard_sense m2 151.325 3.93 12.6 gate}
+    {guard_b m3 137.77 158.755 14.2}
+    {guard_b m2 137.94 2.865 14.2 via1}
+    {guard_b m2 139.715 3.975 14.2 gate}
+    {guard_b m2 151.72 3.155 14.2 via1}
+    {guard_b m2 158.585 4.93 14.2 gate}
+    {guard m3 10.33 72.5 19.0}
+    {guard m2 10.5 13.35 19.0 gate}
+    {guard m2 45.7 13.35 19.0 gate}
+    {guard m2 72.3 19.0 19.8 via2}
+    {guard m3 72.13 155.835 19.8}
+    {guard m2 135.795 3.395 19.8 gate}
+    {guard m2 140.11 3.155 19.8 via1}
+    {guard m2 143.635 6.975 19.8 gate}
+    {guard m2 153.89 4.655 19.8 via1}
+    {guard m2 155.665 3.35 19.8 gate}
     {ls_pre m2 10.895 12.865 11.0 via1}
     {ls_ser m2 46.095 12.865 9.4 via1}
     {VSS m1 9.3 11.7 12}
@@ -475,8 +496,8 @@ set straps {
     {VCTL 81.77 88.24}
     {VSS 89.88 102.64}
     {VCTL 103.84 105.42}
-    {VIN 108.62 132.9}
-    {VSS 134.4 139.0}
+    {VIN 108.62 146.5}
+    {VSS 147.6 160.3}
 }
 
 # straps down to their buses: net, x, y
@@ -492,7 +513,7 @@ set stubs {
     {VSS 96.46 1}
     {VCTL 104.83 -0.6}
     {VIN 115.31 0.2}
-    {VSS 136.7 1}
+    {VSS 154.6 1}
 }
 
 # sources tied to their strap: net, x1, y1, x2, y2
@@ -536,19 +557,27 @@ set sources {
     {VIN 117.855 2 118.085 2.655}
     {VIN 120.025 2 120.255 2.655}
     {VIN 122.195 2 122.425 2.655}
-    {VSS 135.135 2 135.365 2.655}
-    {VSS 137.305 2 137.535 2.655}
+    {VIN 133.535 2 133.765 2.655}
+    {VIN 139.205 2 139.435 2.655}
+    {VIN 141.375 2 141.605 2.655}
+    {VIN 145.665 2 145.895 2.655}
+    {VSS 148.645 2 148.875 2.655}
+    {VSS 150.815 2 151.045 2.655}
+    {VSS 152.985 2 153.215 2.655}
+    {VSS 155.155 2 155.385 2.655}
+    {VSS 157.325 2 157.555 2.655}
+    {VSS 159.615 2 159.845 2.655}
     {VSS 9.99 12 10.22 12.655}
     {VSS 45.19 12 45.42 12.655}
 }
 
 # floorplan
-set vin_wells {{18.695 1.525 30.455 6.145} {54.225 1.525 72.495 8.145} {108.145 1.525 133.415 12.145}}
+set vin_wells {{18.695 1.525 30.455 6.145} {54.225 1.525 72.495 8.145} {108.145 1.525 146.925 12.145}}
 set ring_bottom 2
 set row_y 34.07
 set row_left 4.14
 set row_right 116.38
-set right 141.17
+set right 162.69
 set trunks [dict create CLK 31.07 CKE 26.6 RUN 25.1 PRE 23.6 OUTP 20.6 OUTN 22.1 DEC 28.1 CCLK 29.6 ser_go 11.0 ls_ser 9.4 ser_cmd 28.67 par_cmd 19.0]
 # outputs leave by the bottom edge: net, x and y of a via on the driver's drain branch
 set bottom_ports {

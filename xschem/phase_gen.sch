@@ -447,72 +447,139 @@ N 520 1710 520 1790 {lab=PREH}
 N 520 1750 660 1750 {lab=PREH}
 T {OUTB of the PAR shifter and OUT of the PREH shifter go only to the supply guard} 20 1960 0 0 0.2 0.2 {}
 
-T {Supply guard: holds PREH low, SER low and PAR high while VCTL is absent} 1150 380 0 0 0.3 0.3 {}
-T {The stack is starved so that it draws tens of nA at most with VCTL present.
-With VCTL absent it still takes guard to VIN, because nothing else loads it.} 1150 420 0 0 0.2 0.2 {}
-N 1180 520 1420 520 {lab=VIN}
-C {devices/lab_pin.sym} 1180 520 0 0 {name=l89 lab=VIN}
-N 1180 900 1420 900 {lab=VSS}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l90 lab=VSS}
+T {Supply guard: holds PREH low, SER low and PAR high while VCTL is absent} 1150 300 0 0 0.3 0.3 {}
+T {detector, a starved VIN inverter of VCTL} 1150 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 500 0 0 {name=MGD W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1240 470 1240 440 {lab=VIN}
+C {devices/lab_pin.sym} 1240 440 0 1 {name=l89 lab=VIN}
+N 1240 530 1240 560 {lab=guard_a}
+C {devices/lab_pin.sym} 1240 560 0 1 {name=l90 lab=guard_a}
+N 1200 500 1160 500 {lab=guard_a}
+C {devices/lab_pin.sym} 1160 500 0 0 {name=l91 lab=guard_a}
+N 1240 500 1280 500 {lab=VIN}
+C {devices/lab_pin.sym} 1280 500 0 1 {name=l92 lab=VIN}
 T {diode, takes a threshold off the
-switch's drive; 4 um of the 8 um
-stack here draws least} 1320 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 580 0 0 {name=MGD W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1280 550 1280 520 {lab=VIN}
-N 1280 580 1300 580 {lab=VIN}
-N 1300 580 1300 520 {lab=VIN}
-N 1280 610 1280 670 {lab=guard_a}
-N 1240 580 1220 580 {lab=guard_a}
-N 1220 580 1220 630 {lab=guard_a}
-N 1220 630 1280 630 {lab=guard_a}
-C {devices/lab_wire.sym} 1280 640 0 0 {name=l91 lab=guard_a}
-T {switch, 24 nA at 1.62 V with
-3.6 V, ff, 85 C; 5 nA at 1.98 V} 1320 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 700 0 0 {name=MGS W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1280 700 1300 700 {lab=VIN}
-C {devices/lab_pin.sym} 1300 700 0 1 {name=l92 lab=VIN}
-N 1240 700 1180 700 {lab=VCTL}
-N 1180 700 1180 820 {lab=VCTL}
-C {devices/lab_pin.sym} 1180 760 0 0 {name=l93 lab=VCTL}
-N 1280 730 1280 790 {lab=guard}
-T {detector, wins over the stack
-at 1.62 V, ss, -40 C} 1320 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 820 0 0 {name=MGN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1180 820 1240 820 {lab=VCTL}
-N 1280 850 1280 900 {lab=VSS}
-N 1280 820 1300 820 {lab=VSS}
-N 1300 820 1300 900 {lab=VSS}
-N 1280 760 1480 760 {lab=guard}
-C {devices/lab_wire.sym} 1400 760 0 0 {name=l94 lab=guard}
-T {pull-downs on the latch nodes, the cross-coupled
-PMOS then complete the rest state} 1560 480 0 0 0.2 0.2 {}
-N 1480 540 1480 920 {lab=guard}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 600 0 0 {name=MGSER W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1480 600 1520 600 {lab=guard}
-N 1560 630 1560 650 {lab=VSS}
-N 1560 600 1580 600 {lab=VSS}
-N 1580 600 1580 650 {lab=VSS}
-N 1560 650 1580 650 {lab=VSS}
-C {devices/lab_pin.sym} 1580 650 0 1 {name=l95 lab=VSS}
-N 1560 570 1560 550 {lab=ls_ser}
-C {devices/lab_pin.sym} 1560 550 0 1 {name=l105 lab=ls_ser}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 740 0 0 {name=MGPRE W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1480 740 1520 740 {lab=guard}
-N 1560 770 1560 790 {lab=VSS}
-N 1560 740 1580 740 {lab=VSS}
-N 1580 740 1580 790 {lab=VSS}
-N 1560 790 1580 790 {lab=VSS}
-C {devices/lab_pin.sym} 1580 790 0 1 {name=l96 lab=VSS}
-N 1560 710 1560 690 {lab=ls_pre}
-C {devices/lab_pin.sym} 1560 690 0 1 {name=l106 lab=ls_pre}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 880 0 0 {name=MGPAR W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1480 880 1520 880 {lab=guard}
-N 1560 910 1560 930 {lab=VSS}
-N 1560 880 1580 880 {lab=VSS}
-N 1580 880 1580 930 {lab=VSS}
-N 1560 930 1580 930 {lab=VSS}
-C {devices/lab_pin.sym} 1580 930 0 1 {name=l97 lab=VSS}
-N 1560 850 1560 830 {lab=ls_parb}
-C {devices/lab_pin.sym} 1560 830 0 1 {name=l107 lab=ls_parb}
-T {minimum size, leaks pA when off, and
-each node it holds sits at 0 at rest} 1620 620 0 0 0.2 0.2 {}
+switch; 4 um of the 8 um stack
+here draws least} 1300 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 700 0 0 {name=MGS W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1240 670 1240 640 {lab=guard_a}
+C {devices/lab_pin.sym} 1240 640 0 1 {name=l93 lab=guard_a}
+N 1240 730 1240 760 {lab=guard_sense}
+C {devices/lab_pin.sym} 1240 760 0 1 {name=l94 lab=guard_sense}
+N 1200 700 1160 700 {lab=VCTL}
+C {devices/lab_pin.sym} 1160 700 0 0 {name=l95 lab=VCTL}
+N 1240 700 1280 700 {lab=VIN}
+C {devices/lab_pin.sym} 1280 700 0 1 {name=l96 lab=VIN}
+T {24 nA at VCTL 1.62 V, VIN 3.6 V,
+ff, 85 C; 5 nA at 1.98 V} 1300 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 900 0 0 {name=MGN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1240 870 1240 840 {lab=guard_sense}
+C {devices/lab_pin.sym} 1240 840 0 1 {name=l97 lab=guard_sense}
+N 1240 930 1240 960 {lab=VSS}
+C {devices/lab_pin.sym} 1240 960 0 1 {name=l98 lab=VSS}
+N 1200 900 1160 900 {lab=VCTL}
+C {devices/lab_pin.sym} 1160 900 0 0 {name=l99 lab=VCTL}
+N 1240 900 1280 900 {lab=VSS}
+C {devices/lab_pin.sym} 1280 900 0 1 {name=l100 lab=VSS}
+T {wins over the stack at
+1.62 V, ss, -40 C} 1300 880 0 0 0.2 0.2 {}
+T {latch, set by VCTL and reset by the detector; it settles with guard high at power-up} 1600 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 500 0 0 {name=MGPP W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1680 470 1680 440 {lab=VIN}
+C {devices/lab_pin.sym} 1680 440 0 1 {name=l101 lab=VIN}
+N 1680 530 1680 560 {lab=guard}
+C {devices/lab_pin.sym} 1680 560 0 1 {name=l102 lab=guard}
+N 1640 500 1600 500 {lab=guard_b}
+C {devices/lab_pin.sym} 1600 500 0 0 {name=l103 lab=guard_b}
+N 1680 500 1720 500 {lab=VIN}
+C {devices/lab_pin.sym} 1720 500 0 1 {name=l104 lab=VIN}
+T {takes guard to VIN with
+the full VIN as drive} 1740 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 700 0 0 {name=MGPQ W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1680 670 1680 640 {lab=VIN}
+C {devices/lab_pin.sym} 1680 640 0 1 {name=l105 lab=VIN}
+N 1680 730 1680 760 {lab=guard_b}
+C {devices/lab_pin.sym} 1680 760 0 1 {name=l106 lab=guard_b}
+N 1640 700 1600 700 {lab=guard}
+C {devices/lab_pin.sym} 1600 700 0 0 {name=l107 lab=guard}
+N 1680 700 1720 700 {lab=VIN}
+C {devices/lab_pin.sym} 1720 700 0 1 {name=l108 lab=VIN}
+T {weak, so guard_b trails
+guard as VIN ramps} 1740 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 900 0 0 {name=MGNP W=4 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1680 870 1680 840 {lab=guard}
+C {devices/lab_pin.sym} 1680 840 0 1 {name=l109 lab=guard}
+N 1680 930 1680 960 {lab=VSS}
+C {devices/lab_pin.sym} 1680 960 0 1 {name=l110 lab=VSS}
+N 1640 900 1600 900 {lab=VCTL}
+C {devices/lab_pin.sym} 1600 900 0 0 {name=l111 lab=VCTL}
+N 1680 900 1720 900 {lab=VSS}
+C {devices/lab_pin.sym} 1720 900 0 1 {name=l112 lab=VSS}
+T {beats MGPP at 1.62 V with
+3.6 V, ss, -40 C (0.26 V)} 1740 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 1100 0 0 {name=MGNQ W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1680 1070 1680 1040 {lab=guard_b}
+C {devices/lab_pin.sym} 1680 1040 0 1 {name=l113 lab=guard_b}
+N 1680 1130 1680 1160 {lab=VSS}
+C {devices/lab_pin.sym} 1680 1160 0 1 {name=l114 lab=VSS}
+N 1640 1100 1600 1100 {lab=guard_sense}
+C {devices/lab_pin.sym} 1600 1100 0 0 {name=l115 lab=guard_sense}
+N 1680 1100 1720 1100 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1100 0 1 {name=l116 lab=VSS}
+T {rearms the latch when
+VCTL leaves with VIN up} 1740 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2060 500 0 0 {name=MGCP W=4 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2080 470 2080 440 {lab=VIN}
+C {devices/lab_pin.sym} 2080 440 0 1 {name=l117 lab=VIN}
+N 2080 530 2080 560 {lab=VIN}
+C {devices/lab_pin.sym} 2080 560 0 1 {name=l118 lab=VIN}
+N 2040 500 2000 500 {lab=guard}
+C {devices/lab_pin.sym} 2000 500 0 0 {name=l119 lab=guard}
+N 2080 500 2120 500 {lab=VIN}
+C {devices/lab_pin.sym} 2120 500 0 1 {name=l120 lab=VIN}
+T {about 25 fF to VIN while guard
+lags VIN by a threshold; the
+long guard wire holds it back} 2140 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2060 700 0 0 {name=MGCQ W=2 L=2 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2080 670 2080 640 {lab=VSS}
+C {devices/lab_pin.sym} 2080 640 0 1 {name=l121 lab=VSS}
+N 2080 730 2080 760 {lab=VSS}
+C {devices/lab_pin.sym} 2080 760 0 1 {name=l122 lab=VSS}
+N 2040 700 2000 700 {lab=guard_b}
+C {devices/lab_pin.sym} 2000 700 0 0 {name=l123 lab=guard_b}
+N 2080 700 2120 700 {lab=VSS}
+C {devices/lab_pin.sym} 2120 700 0 1 {name=l124 lab=VSS}
+T {holds guard_b down
+at power-up} 2140 680 0 0 0.2 0.2 {}
+T {pull-downs on the latch nodes, the cross-coupled PMOS complete the rest state} 2500 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 500 0 0 {name=MGSER W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2580 470 2580 440 {lab=ls_ser}
+C {devices/lab_pin.sym} 2580 440 0 1 {name=l125 lab=ls_ser}
+N 2580 530 2580 560 {lab=VSS}
+C {devices/lab_pin.sym} 2580 560 0 1 {name=l126 lab=VSS}
+N 2540 500 2500 500 {lab=guard}
+C {devices/lab_pin.sym} 2500 500 0 0 {name=l127 lab=guard}
+N 2580 500 2620 500 {lab=VSS}
+C {devices/lab_pin.sym} 2620 500 0 1 {name=l128 lab=VSS}
+T {minimum; leaks pA when off, and
+the node it holds is low at rest} 2640 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 700 0 0 {name=MGPRE W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2580 670 2580 640 {lab=ls_pre}
+C {devices/lab_pin.sym} 2580 640 0 1 {name=l129 lab=ls_pre}
+N 2580 730 2580 760 {lab=VSS}
+C {devices/lab_pin.sym} 2580 760 0 1 {name=l130 lab=VSS}
+N 2540 700 2500 700 {lab=guard}
+C {devices/lab_pin.sym} 2500 700 0 0 {name=l131 lab=guard}
+N 2580 700 2620 700 {lab=VSS}
+C {devices/lab_pin.sym} 2620 700 0 1 {name=l132 lab=VSS}
+T {as MGSER} 2640 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 900 0 0 {name=MGPAR W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2580 870 2580 840 {lab=ls_parb}
+C {devices/lab_pin.sym} 2580 840 0 1 {name=l133 lab=ls_parb}
+N 2580 930 2580 960 {lab=VSS}
+C {devices/lab_pin.sym} 2580 960 0 1 {name=l134 lab=VSS}
+N 2540 900 2500 900 {lab=guard}
+C {devices/lab_pin.sym} 2500 900 0 0 {name=l135 lab=guard}
+N 2580 900 2620 900 {lab=VSS}
+C {devices/lab_pin.sym} 2620 900 0 1 {name=l136 lab=VSS}
+T {as MGSER} 2640 880 0 0 0.2 0.2 {}
