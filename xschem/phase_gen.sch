@@ -471,7 +471,7 @@ C {devices/lab_pin.sym} 1160 700 0 0 {name=l95 lab=VCTL}
 N 1240 700 1280 700 {lab=VIN}
 C {devices/lab_pin.sym} 1280 700 0 1 {name=l96 lab=VIN}
 T {24 nA at VCTL 1.62 V, VIN 3.6 V,
-ff, 85 C; 5 nA at 1.98 V} 1300 680 0 0 0.2 0.2 {}
+ff, 85 C; 2.3 nA at 1.98 V} 1300 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 900 0 0 {name=MGN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 1240 870 1240 840 {lab=guard_sense}
 C {devices/lab_pin.sym} 1240 840 0 1 {name=l97 lab=guard_sense}
@@ -483,7 +483,7 @@ N 1240 900 1280 900 {lab=VSS}
 C {devices/lab_pin.sym} 1280 900 0 1 {name=l100 lab=VSS}
 T {wins over the stack at
 1.62 V, ss, -40 C} 1300 880 0 0 0.2 0.2 {}
-T {latch, set by VCTL and reset by the detector; it settles with guard high at power-up} 1600 400 0 0 0.2 0.2 {}
+T {latch, cleared by VCTL and set again by the detector once VCTL leaves; it settles with guard high at power-up} 1600 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 500 0 0 {name=MGPP W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 1680 470 1680 440 {lab=VIN}
 C {devices/lab_pin.sym} 1680 440 0 1 {name=l101 lab=VIN}
