@@ -1,9 +1,11 @@
-"""Writes runs/cpu.csv from the run folders of a whole signoff run.
+"""Writes runs/cpu.csv from the folders of a whole CI run.
 
-Each ngspice run is single-threaded, so the time from its deck being written to its
-log being closed is its CPU time to within the load of the other runs sharing the cores.
-A command bench runs its simulations one after another, so its header and its log
-bound its time in the same way.
+signoff writes NAME.log.cmd as it starts a tool and NAME.log until the tool ends, and every tool it
+starts is single-threaded (ngspice runs with one thread, a command bench runs its simulations one
+after another), so the span between the two files is the tool's CPU time to within the load of the
+other runs sharing the cores. Every such span under the given folders is counted: each bench's runs
+with their post scripts, the faults' reruns, and extraction, LVS and DRC, so the total is what signoff
+spent. The whole run's CPU from the kernel, as .ci/run prints it, goes on a line of its own.
 """
 
 import argparse
@@ -12,40 +14,75 @@ import statistics
 import sys
 from pathlib import Path
 
+# the log that a run folder's own simulation writes, deck or command bench
+RUN_LOGS = ("run.log", "command.log")
+
+
+def span_minutes(command):
+    log = command.with_suffix("")
+    if not log.exists():
+        sys.exit(f"{command}: no {log.name} beside it, so the tool's time cannot be read")
+    span = log.stat().st_mtime - command.stat().st_mtime
+    if span < 0:
+        sys.exit(f"{log}: older than {command.name}, so the tool's time cannot be read")
+    return span / 60
+
+
+def label(folder, root):
+    # build/signoff/hoist_pump/spec/regulate reads hoist_pump/regulate
+    return "/".join(part for part in folder.relative_to(root).parts if part != "spec")
+
+
+def collect(folders):
+    """Minutes of each run or tool, grouped by bench folder or by tool folder."""
+    groups = {}
+    for folder in folders:
+        if not folder.is_dir():
+            sys.exit(f"{folder}: no such run folder")
+        root = folder.parent
+        commands = sorted(folder.rglob("*.log.cmd"))
+        if not commands:
+            sys.exit(f"{folder}: no tool was started there")
+        runs = {command.parent for command in commands if command.name[:-4] in RUN_LOGS}
+        for command in commands:
+            if command.parent in runs:
+                # a run and its post script are one run of the bench
+                key = label(command.parent.parent, root)
+                groups.setdefault(key, {}).setdefault(command.parent, 0.0)
+                groups[key][command.parent] += span_minutes(command)
+            else:
+                key = f"{label(command.parent, root)}/{command.name[:-8]}"
+                groups.setdefault(key, {})[command] = span_minutes(command)
+    return groups
+
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("output", type=Path)
-    parser.add_argument("spec_folders", type=Path, nargs="+", help="build/signoff/NAME/spec of a whole run")
+    parser.add_argument("folders", type=Path, nargs="+", help="build/signoff/NAME of each configuration run")
     parser.add_argument("--run", required=True, help="name of the run, written into the file")
+    parser.add_argument("--ci-cpu-minutes", type=float, required=True,
+                        help="user plus system CPU of all children that .ci/run printed at its end")
     arguments = parser.parse_args()
 
+    groups = collect(arguments.folders)
     rows = []
-    benches = []
-    for folder in arguments.spec_folders:
-        if not folder.is_dir():
-            sys.exit(f"{folder}: no such run folder")
-        configuration = folder.parent.name
-        benches += [(configuration, path) for path in sorted(folder.iterdir()) if path.is_dir()]
-    for configuration, bench in benches:
-        minutes = []
-        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            deck, log = run / "run.sp", run / "run.log"
-            if not deck.exists():
-                deck, log = run / "header.spice", run / "command.log"
-            if not deck.exists() or not log.exists():
-                sys.exit(f"{run}: no deck or no log, so the run's time cannot be read")
-            minutes.append((log.stat().st_mtime - deck.stat().st_mtime) / 60)
-        if not minutes:
-            sys.exit(f"{bench}: no runs")
-        rows.append((f"{configuration}/{bench.name}", len(minutes), statistics.mean(minutes), max(minutes), sum(minutes)))
+    for name in sorted(groups):
+        minutes = list(groups[name].values())
+        rows.append((name, len(minutes), statistics.mean(minutes), max(minutes), sum(minutes)))
 
     with open(arguments.output, "w", newline="") as handle:
         handle.write(f"# written by runs/record_cpu.py from the run folders of {arguments.run}\n")
+        handle.write("# each run's span from its start to the end of its log; faults' reruns and "
+                     "signoff's own tools are listed under their folders\n")
         writer = csv.writer(handle)
         writer.writerow(["configuration/bench", "runs", "mean_minutes", "longest_minutes", "total_minutes"])
         for name, count, mean, longest, total in rows:
             writer.writerow([name, count, f"{mean:.2f}", f"{longest:.2f}", f"{total:.1f}"])
+        writer.writerow(["total of the runs above", sum(row[1] for row in rows), "", "",
+                         f"{sum(row[4] for row in rows):.1f}"])
+        writer.writerow(["whole .ci/run, user plus system CPU of all children", "", "", "",
+                         f"{arguments.ci_cpu_minutes:.1f}"])
 
 
 if __name__ == "__main__":
