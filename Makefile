@@ -23,7 +23,7 @@ ILOAD ?=
 AT = $(if $(VIN),--at vin=$(VIN)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ILOAD),--at iload=$(ILOAD))
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) $(AT)
 
-.PHONY: all netlist rtl gds layout crossings sim wake ripple powerdown noload model test pytest pending signoff datasheet clean
+.PHONY: all netlist rtl gds layout crossings sim wake ripple powerdown noload model model_from_signoff test pytest pending signoff datasheet clean
 
 all: netlist rtl gds
 
@@ -81,6 +81,14 @@ model: all
 	@test $$(ls $(MODEL_RUNS)/*/params.json | wc -l) -eq 1 || { echo "model: expected one params.json under $(MODEL_RUNS)"; exit 1; }
 	$(PYTHON) -m hoist_pump.model_records $(MODEL_RUNS)/*/params.json build/model
 
+# make test takes the parameters from the sign-off's own model_mean run at tt, which is the run
+# that make model would repeat (same bench, row conditions and seed), so its records cost no simulation.
+SIGNOFF_MODEL_RUNS = build/signoff/hoist_pump/spec/model_mean
+
+model_from_signoff:
+	@test $$(ls $(SIGNOFF_MODEL_RUNS)/tt_*/params.json | wc -l) -eq 1 || { echo "model: expected one tt params.json under $(SIGNOFF_MODEL_RUNS)"; exit 1; }
+	$(PYTHON) -m hoist_pump.model_records $(SIGNOFF_MODEL_RUNS)/tt_*/params.json build/model
+
 # crossings of the specification's ranges, outside CI (make -j4 crossings)
 # signoff keeps one run folder for each bench, so a bench's corners run one after another.
 CROSSINGS = runs/crossings.toml
@@ -127,7 +135,7 @@ datasheet:
 	$(PYTHON) -m hoist_pump.datasheet
 
 # The model and the datasheet run last, so that every landing shows that both work from a clean clone.
-test: all pytest pending signoff model datasheet
+test: all pytest pending signoff model_from_signoff datasheet
 
 clean:
 	rm -rf build
