@@ -44,10 +44,11 @@ let vhalf = vdd_ctl/2
 let vtap = $vtap
 
 * bisection on INP - INN; a step reads high when OUTP wins two of decisions 2 to 4
+* Ten steps resolve 49 uV a sample, which moves the sigma of 30 samples by well under 10 uV.
 let lo = -25e-3
 let hi = 25e-3
 let n = 0
-while n < 12
+while n < 10
   let mid = (lo + hi)/2
   let vr = vtap - mid
   alter @vref[dc] = vr
