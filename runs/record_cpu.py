@@ -1,16 +1,19 @@
 """Writes runs/cpu.csv from the folders of a whole CI run.
 
-signoff writes NAME.log.cmd as it starts a tool and NAME.log until the tool ends, and every tool it
-starts is single-threaded (ngspice runs with one thread, a command bench runs its simulations one
-after another), so the span between the two files is the tool's CPU time to within the load of the
-other runs sharing the cores. Every such span under the given folders is counted: each bench's runs
-with their post scripts, the faults' reruns, and extraction, LVS and DRC, so the total is what signoff
-spent. The whole run's CPU from the kernel, as .ci/run prints it, goes on a line of its own.
+signoff writes NAME.log.cmd for every tool it queues, and the tool writes NAME.log from its start
+to its end. The .cmd file and the run's deck are written when the run is queued, not when it
+starts, so each tool is timed from the creation of its log to the log's last write. Every tool
+that signoff starts is single-threaded (ngspice runs with one thread, a command bench runs its
+simulations one after another), so that span is its CPU time to within the load of the other runs
+sharing the cores. Every such span under the given folders is counted: each bench's runs with their
+post scripts, the faults' reruns, and extraction, LVS and DRC, so the total is what signoff spent.
+The whole run's CPU from the kernel, as .ci/run prints it, goes on a line of its own.
 """
 
 import argparse
 import csv
 import statistics
+import subprocess
 import sys
 from pathlib import Path
 
@@ -22,10 +25,17 @@ def span_minutes(command):
     log = command.with_suffix("")
     if not log.exists():
         sys.exit(f"{command}: no {log.name} beside it, so the tool's time cannot be read")
-    span = log.stat().st_mtime - command.stat().st_mtime
-    if span < 0:
-        sys.exit(f"{log}: older than {command.name}, so the tool's time cannot be read")
-    return span / 60
+    # GNU stat gives the creation time (0 where the file system keeps none)
+    result = subprocess.run(["stat", "--format=%.3W %.3Y", str(log)], capture_output=True, text=True)
+    try:
+        born, written = (float(field) for field in result.stdout.split())
+    except ValueError:
+        sys.exit(f"{log}: stat gave no creation and modification time ({result.stderr.strip()})")
+    if born <= 0:
+        sys.exit(f"{log}: the file system keeps no creation time, so the tool's start cannot be read")
+    if written < born:
+        sys.exit(f"{log}: last written before it was created")
+    return (written - born) / 60
 
 
 def label(folder, root):
@@ -73,7 +83,7 @@ def main():
 
     with open(arguments.output, "w", newline="") as handle:
         handle.write(f"# written by runs/record_cpu.py from the run folders of {arguments.run}\n")
-        handle.write("# each run's span from its start to the end of its log; faults' reruns and "
+        handle.write("# each run's span from the creation of its log to its last write; faults' reruns and "
                      "signoff's own tools are listed under their folders\n")
         writer = csv.writer(handle)
         writer.writerow(["configuration/bench", "runs", "mean_minutes", "longest_minutes", "total_minutes"])
