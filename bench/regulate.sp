@@ -1,5 +1,7 @@
 * regulate: mean output, ripple and efficiency of the whole macro from a preset output
 .include bench/harness.spice
+.csparam battery = {vin}
+.csparam load_current = {iload}
 
 * enable after the reset has settled
 ven en_source 0 pwl(0 0 100n 0 100.2n {vdd})
@@ -15,11 +17,24 @@ iload load 0 {iload}
 * Steps of up to 0.5 ns with KLU run about 3.5 times faster than 0.1 ns steps. Output
 * interpolation is left off, because with a step limit above the print step it corrupted the run.
 .options klu
-.tran 0.1n 16u 0 0.5n
 
 .control
 set num_threads=1
-run
+
+* Record length. The measurement needs two pulse starts after the 2 us settling time, and the
+* first may come up to one interval after it, so the record runs two intervals past it. A pulse
+* interval is at most one settled pulse, 2 CFLY (VIN - 2 VOUT), over the load, with VOUT at the mean
+* row's low limit of 1.16 V to cover the largest pulses and a comparator offset that moves the trip
+* point. At heavier loads the trip point is still settling after the wake (the mean falls by about
+* 2 mV over the first 10 us), so the window is at least 6 us, which keeps the mean within 0.6 mV and
+* the efficiency within 0.1 % of a 16 us record.
+let interval = 2 * 20p * (battery - 2 * 1.16) / load_current
+let window = 2 * interval
+if window lt 6u
+  let window = 6u
+end
+let record_end = 2u + window
+tran 0.1n $&record_end 0 0.5n
 
 * lowest flying bottom plate, kept off the drain junctions of S2 and S4
 meas tran bottom_min min v(xdut.xstage.bot) from=2u
