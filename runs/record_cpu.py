@@ -53,8 +53,20 @@ def collect(folders):
         commands = sorted(folder.rglob("*.log.cmd"))
         if not commands:
             sys.exit(f"{folder}: no tool was started there")
-        runs = {command.parent for command in commands if command.name[:-4] in RUN_LOGS}
+        runs = set()
         for command in commands:
+            if command.name[:-4] not in RUN_LOGS:
+                continue
+            if any((command.parent / name).exists() for name in ("run.sp", "header.spice")):
+                runs.add(command.parent)
+            elif (command.parent / "run").is_dir():
+                # a fault's own signoff run, whose tools are counted one by one in its run folder
+                continue
+            else:
+                sys.exit(f"{command}: neither a bench run nor a fault's run")
+        for command in commands:
+            if command.name[:-4] in RUN_LOGS and command.parent not in runs:
+                continue
             if command.parent in runs:
                 # a run and its post script are one run of the bench
                 key = label(command.parent.parent, root)
