@@ -23,10 +23,12 @@ CROSSING_ABOVE = 8e-3
 CROSSING_BELOW = 12e-3
 # Near the trip the latch regenerates slowly, and where one crossing lands within a clock's
 # droop is chance, so one run's series phase ranged from 2.7 to 11.0 ns at ss_cold. After a
-# first run finds the crossing, short runs start three clocks' droop above it, each a further
-# fraction of one clock's droop higher, and the model takes their mean.
+# first run finds the crossing, short runs start five clocks' droop above it, each a further
+# fraction of one clock's droop higher, and the model takes the mean of their series phases.
+# The short runs' trip sits up to two clocks' droop higher, because the tap's kickback pattern
+# has had less time to build, so the trip shift comes from the first run.
 CROSSING_PHASES = 8
-CROSSING_LEAD_STEPS = 3
+CROSSING_LEAD_STEPS = 5
 # Figures are taken from the first pulse start after the transistor bench's settling time.
 SETTLE_S = 2e-6
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -320,12 +322,12 @@ def parameters(env, log):
 
     found = crossing("crossing", static_trip + CROSSING_ABOVE, static_trip - CROSSING_BELOW)["crossing_v"]
     phases = [crossing(f"crossing_{phase}", found + step * (CROSSING_LEAD_STEPS + phase / CROSSING_PHASES),
-                       found - CROSSING_LEAD_STEPS * step)
+                       found - 3 * step)
               for phase in range(CROSSING_PHASES)]
 
     # The tap reads low somewhere in the last clock's droop, so the trip is taken half a step above.
-    put("trip_shift_v", float(np.mean([figures["crossing_v"] for figures in phases])) + step / 2 - static_trip,
-        "V", f"bench/crossing.sp crossing_v, mean of {CROSSING_PHASES} ramp phases, against the offset bench's trip level")
+    put("trip_shift_v", found + step / 2 - static_trip, "V",
+        "bench/crossing.sp crossing_v, against the offset bench's trip level")
     put("crossing_series_s", float(np.mean([figures["series_loop_ns"] for figures in phases])) * 1e-9, "s",
         f"bench/crossing.sp series_loop_ns, mean of {CROSSING_PHASES} ramp phases")
     put("crossing_vin_v", env["vin"], "V", "the run's input voltage, at which bench/crossing.sp ran")

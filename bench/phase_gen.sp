@@ -69,7 +69,7 @@ while j < runs
   let te2 = te + 0.2n
   let ts = te + 0.5n
   let ts2 = te + 0.7n
-  let tstop = te + 45n
+  let tstop = te + 30n
   alter @ven[pwl] = [ 0 0 1n 0 1.2n $&rail $&te $&rail $&te2 0 ]
   alter @vseq[pwl] = [ 0 0 1n 0 1.2n $&rail $&ts $&rail $&ts2 0 ]
   tran 0.1n $&tstop 0 0.25n

@@ -26,12 +26,12 @@ set num_threads=1
 * interval is at most one settled pulse, 2 CFLY (VIN - 2 VOUT), over the load, with VOUT at the mean
 * row's low limit of 1.16 V to cover the largest pulses and a comparator offset that moves the trip
 * point. At heavier loads the trip point is still settling after the wake (the mean falls by about
-* 2 mV over the first 10 us), so the window is at least 6 us, which keeps the mean within 0.6 mV and
-* the efficiency within 0.1 % of a 16 us record.
+* 2 mV over the first 10 us), so the window is at least 4 us, which keeps the mean within 0.8 mV and
+* the efficiency within 0.15 % of a 16 us record, both reading high.
 let interval = 2 * 20p * (battery - 2 * 1.16) / load_current
 let window = 2 * interval
-if window lt 6u
-  let window = 6u
+if window lt 4u
+  let window = 4u
 end
 let record_end = 2u + window
 tran 0.1n $&record_end 0 0.5n

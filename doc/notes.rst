@@ -133,7 +133,7 @@ Model ripple 20 to 25 % high at ss_cold
    The first model gave 37.5 mV of ripple at ss_cold where the transistors gave 31.1 mV (20.3 %, and 24.6 % once the divider carried its trim), while tt and ff_hot agreed within 4 %. In the transistor record the series phase lasted 7.8 to 9.0 ns, against 13.1 ns in the pulse bench, and the loop switched about 3 mV (at the output) below the trip level of the offset bench. Ramping the divider's top slowly through the trip at ss_cold narrowed it down to the comparator's outputs. In the phase generator's extracted wiring OUTN carries 9.4 fF and OUTP 6.0 fF, and OUTN drives two gate inputs where OUTP drives one, so OUTN regenerates more slowly and the latch favours "tap high" near the trip (flip at 1.1979 V and 7.6 ns, against 1.2002 V and 5.8 ns with equal loads). The comparator benches load each output with two NAND2 gates, so they never saw it. A crossing bench (``bench/crossing.sp``) now runs the comparator with the real phase generator, power stage and precharge while the divider's top falls through the trip at the droop rate of the run's load, and the model takes the trip shift and the first low decision's series phase from it. The model bench then gave 1.8 %, 11.7 % and 3.3 % at tt, ss_cold and ff_hot. The remaining gap at ss_cold is the spread of the transistor flips within one clock's droop, of which the bench takes a single sample. The unequal load itself is a flaw of the phase generator's layout that costs about 3 mV of systematic offset at the output and some series phase at ss_cold. It wants a dummy gate and matched wiring on OUTP in the next layout, and the comparator benches should then load the outputs as the phase generator does.
 
 Model ripple 39 % low at ss_cold after the bottom-plate and dummy changes
-   With the bottom-plate estimates from the kit's figures and the pair's end dummies, the model bench at ss_cold gave 18.1 mV of ripple against 29.7 mV on the transistors, 39 % off (``signoff sim`` of the model bench). Its one crossing run had given a series phase of 4.0 ns where the previous runs had given about 8 ns. The same deck with its ramp started a quarter, a half and three quarters of one clock's droop higher gave 7.1, 11.0 and 6.7 ns, and with the previous comparator 7.5, 2.7, 2.6 and 2.7 ns, so one run is a single draw from a wide spread. Near the trip the latch regenerates slowly, because OUTN carries the heavier load, and where the crossing lands within one clock's droop is chance. The crossing level of a long run also drifts with the time since the operating point, as the tap's kickback pattern builds up over the divider's 2 us time constant. The model bench now finds the crossing with one run, then runs eight short ramps that start three clocks' droop above it, each an eighth of a clock's droop higher, and takes the mean of their series phases and crossing levels. At ss_cold the eight gave 5.7 to 10.0 ns (8.2 ns mean), and the agreement came to 4.1 %. The crossing runs cost 84 s of CPU a model run, against 50 s for the single run.
+   With the bottom-plate estimates from the kit's figures and the pair's end dummies, the model bench at ss_cold gave 18.1 mV of ripple against 29.7 mV on the transistors, 39 % off (``signoff sim`` of the model bench). Its one crossing run had given a series phase of 4.0 ns where the previous runs had given about 8 ns. The same deck with its ramp started a quarter, a half and three quarters of one clock's droop higher gave 7.1, 11.0 and 6.7 ns, and with the previous comparator 7.5, 2.7, 2.6 and 2.7 ns, so one run is a single draw from a wide spread. Near the trip the latch regenerates slowly, because OUTN carries the heavier load, and where the crossing lands within one clock's droop is chance. The crossing level also drifts with the time since the operating point, as the tap's kickback pattern builds up over the divider's 2 us time constant: short runs that started three clocks' droop above the first run's crossing pulsed at once at tt and ff_hot, because their trip sat 1.1 to 1.3 mV higher. The model bench now finds the crossing and the trip shift with one run as before, then runs eight short ramps that start five clocks' droop above that crossing, each an eighth of a clock's droop higher, and takes the mean of their series phases. At ss_cold the eight gave 5.6 to 9.6 ns (8.3 ns mean), at tt 14.9 to 19.1 ns and at ff_hot 18.1 to 18.3 ns, and the agreement came to 0.7, 4.1 and 0.7 % at tt, ss_cold and ff_hot (``signoff sim`` of the model bench at all three corners, with the regulate record sized by its pulses). The eight short runs cost about 60 s of CPU a model run.
 
 Measurement code
 ----------------

@@ -761,7 +761,7 @@ def describe_blocks(source):
         parts.append(", ".join(source["schematic"]) + " from schematic")
     if source["logic"]:
         parts.append(", ".join(source["logic"]) + " as synthesised kit cells")
-    return "; ".join(parts) or "no block of the library"
+    return "; ".join(parts) or "kit devices alone, no block of the library"
 
 
 def open_rows_text(rows, pending_rows):
