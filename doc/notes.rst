@@ -36,6 +36,15 @@ Offset sigma of 2.7 to 3.1 mV after the trim
 Phase generator and power stage
 -------------------------------
 
+Output pulled to VIN with the control rail absent
+   With VIN ramped to its corner value in 5 us and VCTL, EN and CLK at 0, both inputs of every level shifter sit at 0, so each cross-coupled latch settled the way its load pulled it: PREH at VIN with the precharge switch on, and SER and SERB with S1 and S2 on. The supply-order bench on the design of commit 6ddcd28 at tt gave an output rise of 3201 mV and 71.7 uA from VIN while VCTL was absent, and a mean output of 2.97 and 2.16 V after the two returns with PG high. A guard in the phase generator's VIN domain now holds the stage at rest (PREH low, SER low, PAR high) while VCTL is absent. Small thick pull-downs on ls_pre, ls_ser and ls_parb are driven by a latch that VCTL clears and that a starved VIN inverter of VCTL sets again. The bench then gave at most 0.40 mV of rise and 6.1 nA from VIN over the three corners (``signoff sim``, phase generator and comparator extracted). The detector's stack draws at most 24 nA with VCTL present, at VCTL 1.62 V with VIN 3.6 V, ff, 85 C (an operating point of the guard's devices alone).
+
+Guard too late on the extracted phase generator
+   The first guard drove the pull-downs straight from the starved detector (a diode and a switch, 0.42/4 each, against a 1/0.5 NMOS on VCTL). On the schematic it held the output within 2.7 mV at every corner, but with the phase generator extracted the output rose by 363 mV at ff_hot. The guard wire, about 15 fF over 128 um, charged through the starved stack only once VIN reached about 2.3 V, while the PREH shifter had settled the wrong way near 1 V, and the precharge switch drew up to 1.1 mA. The stack is starved on purpose, so no size of it is fast at 1 V. The pull-downs now hang on a latch whose guard side has a 4/4 PMOS capacitor to VIN and whose other side has a 2/2 NMOS capacitor to VSS, so it settles with the guard on while VIN ramps and sets the shifters at about 1.1 V at ff_hot. The rise is then 0.25 to 0.40 mV over the corners. The phase generator grew from 4680 to 6144 um2.
+
+Supply-order bench regulating 28 mV high without a step limit
+   With no step limit the 45 us where VCTL is absent are cheap, but with ngspice's default truncation tolerance the output regulated 1.245 to 1.247 V at ff_hot, against 1.217 to 1.224 V with the 0.5 ns limit of the other whole-macro decks (same schematic circuit). The bench runs with trtol 1 and no step limit, and its clock sources carry a pulse count so that they set no breakpoints while VCTL is absent. On the extracted circuit that gave 1.211 to 1.216 V against 1.215 to 1.220 V with a 1 ns limit, at about 2.9 minutes of CPU a corner against about 6 minutes with the 0.5 ns limit.
+
 Gap of 0.87 ns at tt
    The feedback inverters trip near a threshold (0.6 to 0.9 V), above the 0.5 V level at which the gap is judged, and the path after them was fast. Each off confirmation (PAR into the series set, SER off into the parallel set) now passes two delay cells ANDed with the undelayed signal, so only its rising edge is late and a gate that turns back on still blocks a new command at once. The phase generator bench then gives a least gap of 1.60 ns at tt and 1.27 ns at ff_hot, both at 3.6 V (``runs/phase_gen_sweeps.md``).
 
@@ -146,6 +155,21 @@ Reader too heavy for a long record
 
 Benches and tools
 -----------------
+
+Regulate record sized by its pulses
+   The regulate bench ran a fixed 16 us record in each of its 30 runs, 124 of the 213 core minutes of the CI run of commit 707e640. The deck now ends its record two pulse intervals after the 2 us settling time, each interval bounded by one settled pulse of 2 CFLY (VIN - 2 x 1.16 V) over the load, with a window of at least 4 us: 12.24 us at 3.6 V and 10 uA, 7.44 us at 3.0 V and 10 uA, and 6 us elsewhere. Records of 16 us at tt showed the trip point still settling after the wake, with the mean falling by about 2 mV over the first 10 us, so short windows read high. A record ending at 6 us read the mean up to 0.7 mV high and the efficiency at 3.3 V and 100 uA 0.13 to 0.14 % high against 16 us records, and one ending at 8 us up to 0.57 mV and 0.07 to 0.09 % (``signoff sim``, two seeds). At 3.6 V and 10 uA the window holds two or three intervals instead of three or four, so the ripple read up to 0.22 mV lower at tt.
+
+A coarser step in the regulate bench
+   A 1 ns step limit cut the CPU by 23 % but moved the efficiency at tt, 3.3 V and 100 uA from 53.07 and 53.57 % to 53.82 and 54.03 %, and the mean pulse interval from 250 to 267 ns. The bench keeps 0.5 ns.
+
+KLU in the pulse bench
+   With KLU the single pulse at 3.6 V at tt carried 6.9 % more charge and its series phase grew from 17.2 to 20.3 ns, while the 3.0 and 3.3 V points moved by under 0.1 %. The bench keeps the default solver. The 3.6 V point is sensitive to numerical noise and wants a look when the phase generator is drawn again.
+
+No CPU time from ngspice
+   This ngspice build has no getrusage. Its rusage prints elapsed time, and its analysis time is wall time too (56.4 s against 49.9 s of CPU with the core shared). ``.ci/run`` prints the CPU of all its children from the shell's ``times``, and ``runs/record_cpu.py`` times each tool from the creation of its log to its last write, because signoff writes the deck and the command file when it queues a run.
+
+Shorter offset, power-down, pulse and sweep records
+   The offset bisection takes ten steps instead of twelve, and the 30-sample sigma at tt went from 2.794231 to 2.794236 mV. Its transients now run with a 0.25 ns step limit in place of the default 0.1 ns, which halves their CPU and moved 12 samples at the three corners by at most one bisection step (49 uV). The power-down current is averaged over the second microsecond of a 2 us record, within 0.3 % of the old 2 to 3 us average at every corner (0.0080178, 0.0016962 and 0.0594253 uA). The pulse bench takes its back-to-back capacity over four clocks instead of eight, and the two agreed within 0.005 % at all three corners. Each run of the phase generator's EN sweep ends 30 ns after EN falls instead of 45 ns, by when the stage has come to rest at every point.
 
 netgen's verdict line
    netgen prints "Circuits match uniquely" even when properties differ, so its output must also be searched for "Property errors were found". The redraw record was checked both ways.

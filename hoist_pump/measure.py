@@ -12,6 +12,8 @@ REGULATE_COLUMNS = ("time", "vout", "vin", "i_vin", "vctl", "i_vctl", "i_load", 
 # signal has been back below a quarter of the swing, so a ringing edge counts once.
 START_LEVEL = 0.5
 REARM_LEVEL = 0.25
+# Least swing of the pulse trace, as a fraction of the input, for it to count as switching
+SWING_OF_INPUT = 0.5
 
 
 class MeasureError(Exception):
@@ -102,10 +104,13 @@ def read_wrdata(path, columns=REGULATE_COLUMNS):
     return {column: data[:, index[column]] for column in columns}
 
 
-def pulse_starts(time, pulse):
-    """Times at which pulse rises through half its own swing, each start once."""
+def pulse_starts(time, pulse, least_swing=0.0):
+    """Times at which pulse rises through half its own swing, each start once.
+
+    A trace that swings less than least_swing never switched, and has no starts.
+    """
     low, high = float(pulse.min()), float(pulse.max())
-    if high <= low:
+    if high <= low or high - low < least_swing:
         return np.array([])
     start_level = low + START_LEVEL * (high - low)
     rearm_level = low + REARM_LEVEL * (high - low)
@@ -139,7 +144,8 @@ def _integral(time, values):
 def regulate(record, settle_s):
     """Figures over whole pulse intervals from the first start after settle_s to the last start."""
     time = record["time"]
-    starts = pulse_starts(time, record["pulse"])
+    # The pulse trace is a switch gate, which swings the whole input when it switches.
+    starts = pulse_starts(time, record["pulse"], least_swing=SWING_OF_INPUT * float(np.median(record["vin"])))
     starts = starts[starts >= settle_s]
     if len(starts) < 2:
         raise MeasureError(

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from hoist_pump.measure import main, read_wrdata, regulate
+from hoist_pump.measure import MeasureError, main, read_wrdata, regulate
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parents[1]
@@ -104,6 +104,16 @@ def test_start_count_and_edge():
     figures = regulate(record, 0.0)
     assert figures["pulses"] == 2
     assert figures["efficiency_pct"] == pytest.approx(100 / 3)
+
+
+def test_gate_that_never_switched_has_no_starts():
+    # 20 mV of ringing on a gate that should swing 3.3 V
+    time = np.linspace(0.0, 10e-6, 2001)
+    pulse = 0.01 * (1 + np.sin(2 * np.pi * time / 50e-9))
+    record = {"time": time, "pulse": pulse, "vout": time * 0 + 1.2, "vin": time * 0 + 3.3,
+              "i_vin": time * 0 + 1e-5, "vctl": time * 0, "i_vctl": time * 0, "i_load": time * 0 + 1e-5}
+    with pytest.raises(MeasureError, match="pulse start"):
+        regulate(record, 2e-6)
 
 
 # Command line and the real wrdata format
