@@ -447,139 +447,126 @@ N 520 1710 520 1790 {lab=PREH}
 N 520 1750 660 1750 {lab=PREH}
 T {OUTB of the PAR shifter and OUT of the PREH shifter go only to the supply guard} 20 1960 0 0 0.2 0.2 {}
 
-T {Supply guard: holds PREH low, SER low and PAR high while VCTL is absent} 1150 300 0 0 0.3 0.3 {}
-T {detector, a starved VIN inverter of VCTL} 1150 400 0 0 0.2 0.2 {}
+T {Supply guard: holds PREH low, SER low and PAR high while VCTL is absent} 1100 160 0 0 0.3 0.3 {}
+N 1100 400 2620 400 {lab=VIN}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=lg201 lab=VIN}
+N 1100 1200 3120 1200 {lab=VSS}
+C {devices/lab_pin.sym} 1100 1200 0 0 {name=lg202 lab=VSS}
+T {detector, a starved VIN inverter of VCTL} 1100 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 500 0 0 {name=MGD W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1240 470 1240 440 {lab=VIN}
-C {devices/lab_pin.sym} 1240 440 0 1 {name=l89 lab=VIN}
-N 1240 530 1240 560 {lab=guard_a}
-C {devices/lab_pin.sym} 1240 560 0 1 {name=l90 lab=guard_a}
-N 1200 500 1160 500 {lab=guard_a}
-C {devices/lab_pin.sym} 1160 500 0 0 {name=l91 lab=guard_a}
+N 1240 470 1240 400 {lab=VIN}
 N 1240 500 1280 500 {lab=VIN}
-C {devices/lab_pin.sym} 1280 500 0 1 {name=l92 lab=VIN}
+N 1280 500 1280 400 {lab=VIN}
+N 1240 530 1240 670 {lab=guard_a}
+C {devices/lab_wire.sym} 1240 620 0 0 {name=lg203 lab=guard_a}
+N 1200 500 1180 500 {lab=guard_a}
+N 1180 500 1180 560 {lab=guard_a}
+N 1180 560 1240 560 {lab=guard_a}
 T {diode, takes a threshold off the
 switch; 4 um of the 8 um stack
-here draws least} 1300 480 0 0 0.2 0.2 {}
+here draws least} 1380 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 700 0 0 {name=MGS W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1240 670 1240 640 {lab=guard_a}
-C {devices/lab_pin.sym} 1240 640 0 1 {name=l93 lab=guard_a}
-N 1240 730 1240 760 {lab=guard_sense}
-C {devices/lab_pin.sym} 1240 760 0 1 {name=l94 lab=guard_sense}
-N 1200 700 1160 700 {lab=VCTL}
-C {devices/lab_pin.sym} 1160 700 0 0 {name=l95 lab=VCTL}
 N 1240 700 1280 700 {lab=VIN}
-C {devices/lab_pin.sym} 1280 700 0 1 {name=l96 lab=VIN}
+N 1280 700 1280 500 {lab=VIN}
+N 1240 730 1240 870 {lab=guard_sense}
+C {devices/lab_wire.sym} 1440 800 0 0 {name=lg204 lab=guard_sense}
+N 1200 700 1160 700 {lab=VCTL}
+N 1160 700 1160 1000 {lab=VCTL}
+N 1120 800 1160 800 {lab=VCTL}
+C {devices/lab_pin.sym} 1120 800 0 0 {name=lg205 lab=VCTL}
 T {24 nA at VCTL 1.62 V, VIN 3.6 V,
-ff, 85 C; 2.3 nA at 1.98 V} 1300 680 0 0 0.2 0.2 {}
+ff, 85 C; 2.3 nA at 1.98 V} 1380 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 900 0 0 {name=MGN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1240 870 1240 840 {lab=guard_sense}
-C {devices/lab_pin.sym} 1240 840 0 1 {name=l97 lab=guard_sense}
-N 1240 930 1240 960 {lab=VSS}
-C {devices/lab_pin.sym} 1240 960 0 1 {name=l98 lab=VSS}
 N 1200 900 1160 900 {lab=VCTL}
-C {devices/lab_pin.sym} 1160 900 0 0 {name=l99 lab=VCTL}
+N 1240 930 1240 1200 {lab=VSS}
 N 1240 900 1280 900 {lab=VSS}
-C {devices/lab_pin.sym} 1280 900 0 1 {name=l100 lab=VSS}
+N 1280 900 1280 1200 {lab=VSS}
 T {wins over the stack at
-1.62 V, ss, -40 C} 1300 880 0 0 0.2 0.2 {}
-T {latch, cleared by VCTL and set again by the detector once VCTL leaves; it settles with guard high at power-up} 1600 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 500 0 0 {name=MGPP W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1680 470 1680 440 {lab=VIN}
-C {devices/lab_pin.sym} 1680 440 0 1 {name=l101 lab=VIN}
-N 1680 530 1680 560 {lab=guard}
-C {devices/lab_pin.sym} 1680 560 0 1 {name=l102 lab=guard}
-N 1640 500 1600 500 {lab=guard_b}
-C {devices/lab_pin.sym} 1600 500 0 0 {name=l103 lab=guard_b}
-N 1680 500 1720 500 {lab=VIN}
-C {devices/lab_pin.sym} 1720 500 0 1 {name=l104 lab=VIN}
-T {takes guard to VIN with
-the full VIN as drive} 1740 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 700 0 0 {name=MGPQ W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1680 670 1680 640 {lab=VIN}
-C {devices/lab_pin.sym} 1680 640 0 1 {name=l105 lab=VIN}
-N 1680 730 1680 760 {lab=guard_b}
-C {devices/lab_pin.sym} 1680 760 0 1 {name=l106 lab=guard_b}
-N 1640 700 1600 700 {lab=guard}
-C {devices/lab_pin.sym} 1600 700 0 0 {name=l107 lab=guard}
-N 1680 700 1720 700 {lab=VIN}
-C {devices/lab_pin.sym} 1720 700 0 1 {name=l108 lab=VIN}
+1.62 V, ss, -40 C} 1380 880 0 0 0.2 0.2 {}
+N 1240 800 2060 800 {lab=guard_sense}
+N 2060 800 2060 900 {lab=guard_sense}
+N 2060 900 2080 900 {lab=guard_sense}
+N 1160 1000 1800 1000 {lab=VCTL}
+N 1800 1000 1800 900 {lab=VCTL}
+N 1800 900 1820 900 {lab=VCTL}
+T {latch, cleared by VCTL and set again by the detector
+once VCTL leaves; it settles with guard high at power-up} 1760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1840 500 0 0 {name=MGPP W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1860 470 1860 400 {lab=VIN}
+N 1860 500 1900 500 {lab=VIN}
+N 1900 500 1900 400 {lab=VIN}
+N 1860 530 1860 870 {lab=guard}
+C {devices/lab_wire.sym} 1860 580 0 0 {name=lg206 lab=guard}
+T {takes guard to VIN
+with the full VIN as drive} 1600 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 500 0 0 {name=MGPQ W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2100 470 2100 400 {lab=VIN}
+N 2100 500 2140 500 {lab=VIN}
+N 2140 500 2140 400 {lab=VIN}
+N 2100 530 2100 870 {lab=guard_b}
+C {devices/lab_wire.sym} 2100 660 0 0 {name=lg207 lab=guard_b}
 T {weak, so guard_b trails
-guard as VIN ramps} 1740 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 900 0 0 {name=MGNP W=4 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1680 870 1680 840 {lab=guard}
-C {devices/lab_pin.sym} 1680 840 0 1 {name=l109 lab=guard}
-N 1680 930 1680 960 {lab=VSS}
-C {devices/lab_pin.sym} 1680 960 0 1 {name=l110 lab=VSS}
-N 1640 900 1600 900 {lab=VCTL}
-C {devices/lab_pin.sym} 1600 900 0 0 {name=l111 lab=VCTL}
-N 1680 900 1720 900 {lab=VSS}
-C {devices/lab_pin.sym} 1720 900 0 1 {name=l112 lab=VSS}
+guard as VIN ramps} 2240 430 0 0 0.2 0.2 {}
+N 2020 580 2020 500 {lab=guard}
+N 2020 500 2060 500 {lab=guard}
+N 2100 760 1780 760 {lab=guard_b}
+N 1780 760 1780 500 {lab=guard_b}
+N 1780 500 1820 500 {lab=guard_b}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1840 900 0 0 {name=MGNP W=4 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1860 930 1860 1200 {lab=VSS}
+N 1860 900 1900 900 {lab=VSS}
+N 1900 900 1900 1200 {lab=VSS}
 T {beats MGPP at 1.62 V with
-3.6 V, ss, -40 C (0.26 V)} 1740 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 1100 0 0 {name=MGNQ W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 1680 1070 1680 1040 {lab=guard_b}
-C {devices/lab_pin.sym} 1680 1040 0 1 {name=l113 lab=guard_b}
-N 1680 1130 1680 1160 {lab=VSS}
-C {devices/lab_pin.sym} 1680 1160 0 1 {name=l114 lab=VSS}
-N 1640 1100 1600 1100 {lab=guard_sense}
-C {devices/lab_pin.sym} 1600 1100 0 0 {name=l115 lab=guard_sense}
-N 1680 1100 1720 1100 {lab=VSS}
-C {devices/lab_pin.sym} 1720 1100 0 1 {name=l116 lab=VSS}
+3.6 V, ss, -40 C (0.26 V)} 1600 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 900 0 0 {name=MGNQ W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2100 930 2100 1200 {lab=VSS}
+N 2100 900 2140 900 {lab=VSS}
+N 2140 900 2140 1200 {lab=VSS}
 T {rearms the latch when
-VCTL leaves with VIN up} 1740 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2060 500 0 0 {name=MGCP W=4 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 2080 470 2080 440 {lab=VIN}
-C {devices/lab_pin.sym} 2080 440 0 1 {name=l117 lab=VIN}
-N 2080 530 2080 560 {lab=VIN}
-C {devices/lab_pin.sym} 2080 560 0 1 {name=l118 lab=VIN}
-N 2040 500 2000 500 {lab=guard}
-C {devices/lab_pin.sym} 2000 500 0 0 {name=l119 lab=guard}
-N 2080 500 2120 500 {lab=VIN}
-C {devices/lab_pin.sym} 2120 500 0 1 {name=l120 lab=VIN}
+VCTL leaves with VIN up} 2240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2540 500 0 0 {name=MGCP W=4 L=4 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2560 470 2560 400 {lab=VIN}
+N 2560 500 2600 500 {lab=VIN}
+N 2560 530 2600 530 {lab=VIN}
+N 2600 530 2600 400 {lab=VIN}
+N 2520 500 2480 500 {lab=guard}
+N 2480 500 2480 580 {lab=guard}
 T {about 25 fF to VIN while guard
 lags VIN by a threshold; the
-long guard wire holds it back} 2140 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2060 700 0 0 {name=MGCQ W=2 L=2 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 2080 670 2080 640 {lab=VSS}
-C {devices/lab_pin.sym} 2080 640 0 1 {name=l121 lab=VSS}
-N 2080 730 2080 760 {lab=VSS}
-C {devices/lab_pin.sym} 2080 760 0 1 {name=l122 lab=VSS}
-N 2040 700 2000 700 {lab=guard_b}
-C {devices/lab_pin.sym} 2000 700 0 0 {name=l123 lab=guard_b}
-N 2080 700 2120 700 {lab=VSS}
-C {devices/lab_pin.sym} 2120 700 0 1 {name=l124 lab=VSS}
+long guard wire holds it back} 2700 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2540 800 0 0 {name=MGCQ W=2 L=2 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2560 770 2560 800 {lab=VSS}
+N 2560 800 2560 830 {lab=VSS}
+N 2560 830 2560 1200 {lab=VSS}
+N 2100 800 2520 800 {lab=guard_b}
 T {holds guard_b down
-at power-up} 2140 680 0 0 0.2 0.2 {}
-T {pull-downs on the latch nodes, the cross-coupled PMOS complete the rest state} 2500 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 500 0 0 {name=MGSER W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 2580 470 2580 440 {lab=ls_ser}
-C {devices/lab_pin.sym} 2580 440 0 1 {name=l125 lab=ls_ser}
-N 2580 530 2580 560 {lab=VSS}
-C {devices/lab_pin.sym} 2580 560 0 1 {name=l126 lab=VSS}
-N 2540 500 2500 500 {lab=guard}
-C {devices/lab_pin.sym} 2500 500 0 0 {name=l127 lab=guard}
-N 2580 500 2620 500 {lab=VSS}
-C {devices/lab_pin.sym} 2620 500 0 1 {name=l128 lab=VSS}
+at power-up} 2700 780 0 0 0.2 0.2 {}
+N 1860 580 2920 580 {lab=guard}
+T {pull-downs on the latch nodes; the
+cross-coupled PMOS complete the rest state} 2920 260 0 0 0.2 0.2 {}
+N 2920 500 2920 900 {lab=guard}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2980 500 0 0 {name=MGSER W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2920 500 2960 500 {lab=guard}
+N 3000 470 3000 440 {lab=ls_ser}
+C {devices/lab_pin.sym} 3000 440 0 1 {name=lg208 lab=ls_ser}
+N 3000 500 3000 530 {lab=VSS}
+N 3000 530 3120 530 {lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2980 700 0 0 {name=MGPRE W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2920 700 2960 700 {lab=guard}
+N 3000 670 3000 640 {lab=ls_pre}
+C {devices/lab_pin.sym} 3000 640 0 1 {name=lg209 lab=ls_pre}
+N 3000 700 3000 730 {lab=VSS}
+N 3000 730 3120 730 {lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2980 900 0 0 {name=MGPAR W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2920 900 2960 900 {lab=guard}
+N 3000 870 3000 840 {lab=ls_parb}
+C {devices/lab_pin.sym} 3000 840 0 1 {name=lg210 lab=ls_parb}
+N 3000 900 3000 930 {lab=VSS}
+N 3000 930 3120 930 {lab=VSS}
+N 3120 530 3120 730 {lab=VSS}
+N 3120 730 3120 930 {lab=VSS}
+N 3120 930 3120 1200 {lab=VSS}
 T {minimum; leaks pA when off, and
-the node it holds is low at rest} 2640 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 700 0 0 {name=MGPRE W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 2580 670 2580 640 {lab=ls_pre}
-C {devices/lab_pin.sym} 2580 640 0 1 {name=l129 lab=ls_pre}
-N 2580 730 2580 760 {lab=VSS}
-C {devices/lab_pin.sym} 2580 760 0 1 {name=l130 lab=VSS}
-N 2540 700 2500 700 {lab=guard}
-C {devices/lab_pin.sym} 2500 700 0 0 {name=l131 lab=guard}
-N 2580 700 2620 700 {lab=VSS}
-C {devices/lab_pin.sym} 2620 700 0 1 {name=l132 lab=VSS}
-T {as MGSER} 2640 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 900 0 0 {name=MGPAR W=0.42 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-N 2580 870 2580 840 {lab=ls_parb}
-C {devices/lab_pin.sym} 2580 840 0 1 {name=l133 lab=ls_parb}
-N 2580 930 2580 960 {lab=VSS}
-C {devices/lab_pin.sym} 2580 960 0 1 {name=l134 lab=VSS}
-N 2540 900 2500 900 {lab=guard}
-C {devices/lab_pin.sym} 2500 900 0 0 {name=l135 lab=guard}
-N 2580 900 2620 900 {lab=VSS}
-C {devices/lab_pin.sym} 2620 900 0 1 {name=l136 lab=VSS}
-T {as MGSER} 2640 880 0 0 0.2 0.2 {}
+the node it holds is low at rest} 3160 470 0 0 0.2 0.2 {}
+T {as MGSER} 3160 670 0 0 0.2 0.2 {}
+T {as MGSER} 3160 870 0 0 0.2 0.2 {}
