@@ -23,11 +23,11 @@ CROSSING_ABOVE = 8e-3
 CROSSING_BELOW = 12e-3
 # Near the trip the latch regenerates slowly, and where one crossing lands within a clock's
 # droop is chance, so one run's series phase ranged from 2.7 to 11.0 ns at ss_cold. After a
-# first run finds the crossing, short runs start five clocks' droop above it, each a further
-# fraction of one clock's droop higher, and the model takes the mean of their series phases.
+# first run finds the crossing, four short runs start five clocks' droop above it, each a further
+# quarter of one clock's droop higher, and the model takes the mean of their series phases.
 # The short runs' trip sits up to two clocks' droop higher, because the tap's kickback pattern
 # has had less time to build, so the trip shift comes from the first run.
-CROSSING_PHASES = 8
+CROSSING_PHASES = 4
 CROSSING_LEAD_STEPS = 5
 # Figures are taken from the first pulse start after the transistor bench's settling time.
 SETTLE_S = 2e-6
@@ -223,7 +223,7 @@ def mim_values(env, sizes, log):
 
 # Block benches
 
-def parameters(env, log):
+def parameters(env, log, pulse_vins=PULSE_VINS):
     table = {}
 
     def put(name, value, unit, source):
@@ -284,7 +284,7 @@ def parameters(env, log):
 
     # pulse bench at each input voltage; the same run's control rail gives the quiescent power
     points = []
-    for vin in PULSE_VINS:
+    for vin in pulse_vins:
         header = header_at(env, vin=vin)
         figures = run_deck(env, compose(env, "bench/pulse.sp", f"pulse_{vin:g}", header=header),
                            ["q_pulse_pc", "capacity_ua", "gate_energy_pj", "q_input_pc",
@@ -358,7 +358,9 @@ def main(argv=None):
         env = environment()
         (env["dir"] / ".spiceinit").write_text(SPICE_INIT)
         log = []
-        table = parameters(env, log)
+        # The agreement run needs the pulse bench at its own input alone. model_mean keeps all three
+        # inputs, because make test's records sweep the input with its parameters from tt.
+        table = parameters(env, log, PULSE_VINS if arguments.mode == "model_mean" else (env["vin"],))
         seed = int(env["seed"])
         parameters_fit, figures = run_model(table, env["vin"], env["iload"], seed)
         (env["dir"] / "params.json").write_text(json.dumps(

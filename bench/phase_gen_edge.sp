@@ -30,8 +30,8 @@ xpg clk cke run pre outp outn dec cclk ser serb par preh VCTL VIN 0 phase_gen
 * and precharge.sch, so a change there must be made here too.
 xs1 top serb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xs2 bot ser VOUT 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xs3 top par VOUT 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xs4 bot par 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xs3 top par VOUT 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xs4 bot par 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=34 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
 xcfly1 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
 xcfly2 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
 xcfly3 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1

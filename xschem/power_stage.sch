@@ -6,8 +6,9 @@ S {}
 E {}
 T {2:1 series-parallel power stage} -300 -440 0 0 0.4 0.4 {}
 T {S1, series phase} -200 -290 0 0 0.2 0.2 {}
-T {S4, parallel phase. Stronger than S3, so the bottom
-plate stays above -0.25 V while CFLY dumps into VOUT} -330 110 0 0 0.2 0.2 {}
+T {S4, parallel phase. Over twice as strong as S3, so the
+bottom plate, now with only its own 0.18 pF to slow it,
+stays above -0.25 V while CFLY dumps into VOUT} -330 100 0 0 0.2 0.2 {}
 T {S3, parallel phase} 480 -150 0 0 0.2 0.2 {}
 T {S2, series phase} 480 80 0 0 0.2 0.2 {}
 T {flying capacitor, 10 units of 2 pF,
@@ -41,14 +42,14 @@ N 420 10 420 -20 {lab=VOUT}
 N 420 70 420 120 {lab=bot}
 N 420 40 520 40 {lab=VSS}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l1 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -80 0 0 {name=M3 W=20 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -80 0 0 {name=M3 W=16 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 340 -80 380 -80 {lab=PAR}
 C {devices/lab_pin.sym} 340 -80 0 0 {name=l2 lab=PAR}
 N 420 -160 420 -110 {lab=top}
 N 420 -50 420 -20 {lab=VOUT}
 N 420 -80 520 -80 {lab=VSS}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l3 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M4 W=30 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M4 W=34 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N -300 200 -20 200 {lab=PAR}
 N 20 170 20 120 {lab=bot}
 N 20 230 20 280 {lab=VSS}
