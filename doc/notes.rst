@@ -57,6 +57,12 @@ Power-down current of 1.56 uA at ss and 85 C
 Flying bottom plate at -0.40 V
    At ff_hot, 3.6 V and 10 uA the regulate bench showed the flying capacitor's bottom plate at -0.397 V at each start of the parallel phase (two seeds, ``signoff sim`` of the regulate bench on the circuit of commit 4381dae, schematic). The capacitor, charged to about 2.25 V, discharges into the output through S3 while the current returns from VSS through S4, so the plate sits at about -(V_CF - VOUT) R4 / (R3 + R4), and S4 was the weaker of the two. S4 is now 30 um and S3 20 um, both with four fingers, so the total gate width on PAR is still 50 um and its driver and the interlock timing see the same load. The same run on the circuit of commit 502f11e then gave -0.197 V. At tt, 3.3 V and 100 uA the efficiency moved from 58.0 to 57.6 %, and at ss_cold, 3.0 V and 200 uA the mean output was 1.192 V, so the loop kept its capacity.
 
+Flying bottom plate at -0.251 V with the kit's bottom-plate figure
+   The first clean-clone CI run with the bottom-plate estimate cut from 2 pF to the kit's 0.18 pF (commit d8a2977) missed bottom_plate_min at ss_cold, 3.6 V and 10 uA: -0.2514 V on one seed, against -0.19 V before. The 2 pF had slowed the plate and hidden the full drop that the discharge current makes across S4 at the start of each parallel phase. S4 is now 34 um and S3 16 um, so the plate falls to about 0.32 of the discharge voltage instead of 0.4, and the total gate width on PAR stays 50 um. The regulate bench then gave -0.146 to -0.188 V at 3.6 V and 10 uA over the three corners and both seeds, 55.5 to 58.7 % of efficiency at 3.3 V and 100 uA, and a mean of 1.191 to 1.196 V at ss_cold, 3.0 V and 200 uA (``signoff sim``). At 3.3 V and 100 uA the plate still reads down to -0.28 V at ss_cold, where at -40 C its junctions draw nothing, but no row is set at that condition.
+
+Hand-over overshoot of 22.7 mV at ss_cold
+   The wake bench's overshoot at ss_cold rose from 10.7 mV in the CI run of commit 707e640 to 22.7 mV in the first run with the supply guard and the kit's bottom-plate figure, and 11.2 to 11.6 mV at the other corners. A likely cause is that each pulse now carries the charge that the 2 pF estimate used to take, so the first pulses after the hand-over lift the output further, but we did not run the two changes apart, so this is not confirmed. The stretch row (at most 40 mV) is still met.
+
 No-load pulse that never came
    The first no-load bench nudged the reference up 6 mV to call one pulse, and no pulse came. Every wake gives about one clock of precharge before the first decision clears PREH, which at tt lifted a 1.204 V preset to 1.224 V, above the nudged trip point. The nudge is now 30 mV around exactly one clock edge, and the pin network has decayed to 4 mV by the next edge, so one pulse is called and the next decision sees the output above the trip point again.
 
@@ -142,7 +148,7 @@ Model ripple 20 to 25 % high at ss_cold
    The first model gave 37.5 mV of ripple at ss_cold where the transistors gave 31.1 mV (20.3 %, and 24.6 % once the divider carried its trim), while tt and ff_hot agreed within 4 %. In the transistor record the series phase lasted 7.8 to 9.0 ns, against 13.1 ns in the pulse bench, and the loop switched about 3 mV (at the output) below the trip level of the offset bench. Ramping the divider's top slowly through the trip at ss_cold narrowed it down to the comparator's outputs. In the phase generator's extracted wiring OUTN carries 9.4 fF and OUTP 6.0 fF, and OUTN drives two gate inputs where OUTP drives one, so OUTN regenerates more slowly and the latch favours "tap high" near the trip (flip at 1.1979 V and 7.6 ns, against 1.2002 V and 5.8 ns with equal loads). The comparator benches load each output with two NAND2 gates, so they never saw it. A crossing bench (``bench/crossing.sp``) now runs the comparator with the real phase generator, power stage and precharge while the divider's top falls through the trip at the droop rate of the run's load, and the model takes the trip shift and the first low decision's series phase from it. The model bench then gave 1.8 %, 11.7 % and 3.3 % at tt, ss_cold and ff_hot. The remaining gap at ss_cold is the spread of the transistor flips within one clock's droop, of which the bench takes a single sample. The unequal load itself is a flaw of the phase generator's layout that costs about 3 mV of systematic offset at the output and some series phase at ss_cold. It wants a dummy gate and matched wiring on OUTP in the next layout, and the comparator benches should then load the outputs as the phase generator does.
 
 Model ripple 39 % low at ss_cold after the bottom-plate and dummy changes
-   With the bottom-plate estimates from the kit's figures and the pair's end dummies, the model bench at ss_cold gave 18.1 mV of ripple against 29.7 mV on the transistors, 39 % off (``signoff sim`` of the model bench). Its one crossing run had given a series phase of 4.0 ns where the previous runs had given about 8 ns. The same deck with its ramp started a quarter, a half and three quarters of one clock's droop higher gave 7.1, 11.0 and 6.7 ns, and with the previous comparator 7.5, 2.7, 2.6 and 2.7 ns, so one run is a single draw from a wide spread. Near the trip the latch regenerates slowly, because OUTN carries the heavier load, and where the crossing lands within one clock's droop is chance. The crossing level also drifts with the time since the operating point, as the tap's kickback pattern builds up over the divider's 2 us time constant: short runs that started three clocks' droop above the first run's crossing pulsed at once at tt and ff_hot, because their trip sat 1.1 to 1.3 mV higher. The model bench now finds the crossing and the trip shift with one run as before, then runs eight short ramps that start five clocks' droop above that crossing, each an eighth of a clock's droop higher, and takes the mean of their series phases. At ss_cold the eight gave 5.6 to 9.6 ns (8.3 ns mean), at tt 14.9 to 19.1 ns and at ff_hot 18.1 to 18.3 ns, and the agreement came to 0.7, 4.1 and 0.7 % at tt, ss_cold and ff_hot (``signoff sim`` of the model bench at all three corners, with the regulate record sized by its pulses). The eight short runs cost about 60 s of CPU a model run.
+   With the bottom-plate estimates from the kit's figures and the pair's end dummies, the model bench at ss_cold gave 18.1 mV of ripple against 29.7 mV on the transistors, 39 % off (``signoff sim`` of the model bench). Its one crossing run had given a series phase of 4.0 ns where the previous runs had given about 8 ns. The same deck with its ramp started a quarter, a half and three quarters of one clock's droop higher gave 7.1, 11.0 and 6.7 ns, and with the previous comparator 7.5, 2.7, 2.6 and 2.7 ns, so one run is a single draw from a wide spread. Near the trip the latch regenerates slowly, because OUTN carries the heavier load, and where the crossing lands within one clock's droop is chance. The crossing level also drifts with the time since the operating point, as the tap's kickback pattern builds up over the divider's 2 us time constant: short runs that started three clocks' droop above the first run's crossing pulsed at once at tt and ff_hot, because their trip sat 1.1 to 1.3 mV higher. The model bench now finds the crossing and the trip shift with one run as before, then runs short ramps that start five clocks' droop above that crossing, each a further fraction of a clock's droop higher, and takes the mean of their series phases. With eight such runs, ss_cold gave 5.6 to 9.6 ns (8.3 ns mean), tt 14.9 to 19.1 ns and ff_hot 18.1 to 18.3 ns, and the agreement came to 0.7, 4.1 and 0.7 % at tt, ss_cold and ff_hot (``signoff sim`` of the model bench at all three corners). To fit the CI budget the bench now runs four, a quarter of a clock's droop apart, which at ss_cold gave 7.6 to 10.0 ns (8.7 ns mean) and 0.3 % (``signoff sim`` at ss_cold). The four short runs cost about 35 s of CPU a model run.
 
 Measurement code
 ----------------
@@ -169,7 +175,7 @@ No CPU time from ngspice
    This ngspice build has no getrusage. Its rusage prints elapsed time, and its analysis time is wall time too (56.4 s against 49.9 s of CPU with the core shared). ``.ci/run`` prints the CPU of all its children from the shell's ``times``, and ``runs/record_cpu.py`` times each tool from the creation of its log to its last write, because signoff writes the deck and the command file when it queues a run.
 
 Shorter offset, power-down, pulse and sweep records
-   The offset bisection takes ten steps instead of twelve, and the 30-sample sigma at tt went from 2.794231 to 2.794236 mV. Its transients now run with a 0.25 ns step limit in place of the default 0.1 ns, which halves their CPU and moved 12 samples at the three corners by at most one bisection step (49 uV). The power-down current is averaged over the second microsecond of a 2 us record, within 0.3 % of the old 2 to 3 us average at every corner (0.0080178, 0.0016962 and 0.0594253 uA). The pulse bench takes its back-to-back capacity over four clocks instead of eight, and the two agreed within 0.005 % at all three corners. Each run of the phase generator's EN sweep ends 30 ns after EN falls instead of 45 ns, by when the stage has come to rest at every point.
+   The offset bisection takes ten steps instead of twelve, and the 30-sample sigma at tt went from 2.794231 to 2.794236 mV. Its transients now run with a 0.25 ns step limit in place of the default 0.1 ns, which halves their CPU and moved 12 samples at the three corners by at most one bisection step (49 uV). The power-down current is averaged over ten clock periods from 1 us in a 1.5 us record. Averaged over the second microsecond of a 2 us record it was within 0.3 % of the old 2 to 3 us average at every corner (0.0080178, 0.0016962 and 0.0594253 uA), and the CI run of commit 2acbed9 gives 0.0086, 0.0018 and 0.0620 uA with the supply guard in. The pulse bench takes its back-to-back capacity over four clocks instead of eight, and the two agreed within 0.005 % at all three corners. Each run of the phase generator's EN sweep ends 30 ns after EN falls instead of 45 ns, by when the stage has come to rest at every point. The CI run of commit 2acbed9 gives a least gap of 2.39 and 5.56 ns at ff_hot and ss_cold against 2.37 and 5.54 ns before, and 0.00012 pC of shoot-through at ff_hot against 0.00016 pC, a figure that integrates the overlap of the switch currents over the whole window after EN falls. The wake record ends at 6.5 us instead of 8 us, which still covers the 6 us row from EN's rise at 200 ns. The model bench runs the pulse bench only at its own input voltage, where the model reads its parameters, while model_mean keeps all three, because the model's records in make test sweep the input with its parameters from tt. With these and the sized regulate records, the clean-clone CI run of commit 2acbed9 took 140.6 core-minutes for the whole ``.ci/run`` (``runs/cpu.csv``), against 213 core-minutes of benches recorded for the run of commit 707e640, a record that left out the faults' reruns, make model and signoff's own tools.
 
 netgen's verdict line
    netgen prints "Circuits match uniquely" even when properties differ, so its output must also be searched for "Property errors were found". The redraw record was checked both ways.
@@ -208,4 +214,4 @@ Kickback at most 3 mV
    Three attempts aimed at it are recorded, and a fourth change moved it too. The first-stage stop after the latch decides took the first cut from 8.1 to 3.8 to 5.1 mV on the schematic. Less contact coverage on the input pair hardly moved the extracted figure, and balancing the DIP and DIN wiring took tt from 5.2 to 5.0 mV. The divider's trim added 0.3 pF at the tap and took ff_hot from 6.0 to 5.4 mV (design runs, and 4.5 to 5.4 mV over the corners in the CI run of commit 707e640). The kickback is the input pair's channel and overlap charge over the tap's capacitance. The specification fixes that capacitance at 2 and 1 pF, and the offset row needs about 10 um2 for each input device, so the pair's charge holds the tap near 5 mV. Getting to 3 mV would take a smaller pair, which spends most of the offset row's margin, or a pre-amplifier ahead of the tap, which the plain double-tail design does not have. The row stays listed with its figure.
 
 Efficiency at least 60 %
-   Two attempts are recorded, both aimed at the binding row: the gate drivers' taper and smaller S1 and S2 in the first cut (6.8 to 3.2 pJ a pulse on the schematic), and the phase generator's rerouting after extraction (49.4 to 50.7 to 53.5 %). The ceiling at 3.3 V is VOUT / (VIN / 2) = 72.7 %. The model bench's parameters at tt put the control rail at 13 uW and the gate drive at 5.4 pJ a pulse, which at 100 uA and about 4 pulses a microsecond is another 22 uW, against 120 uW delivered. Reaching 60 % needs the gate drive about halved and the control rail cut by a third, that is smaller switches with a longer series phase and a leaner phase generator layout. The row stays listed with its figure.
+   Two attempts are recorded, both aimed at the binding row: the gate drivers' taper and smaller S1 and S2 in the first cut (6.8 to 3.2 pJ a pulse on the schematic), and the phase generator's rerouting after extraction (49.4 to 50.7 to 53.5 %). The flying capacitor's bottom-plate estimate then came down from 2 pF to the kit's 0.18 pF, which is a correction of the estimate and not an attempt on the row, and the CI run of commit 2acbed9 gives 57.4 to 58.0 % at tt, 56.7 to 58.7 % at ss_cold and 55.5 to 55.6 % at ff_hot. An earlier version of this note left the bottom plate out of the losses and took the gate energy at 3.6 V (5.4 pJ) for a row at 3.3 V. The ceiling at 3.3 V is VOUT / (VIN / 2) = 72.7 %, that is 165 uW of input for 120 uW delivered. The model_mean run at tt in the CI run of commit 2acbed9 ran the pulse bench at 3.3 V: each pulse carries 26.9 pC, so 100 uA takes about 3.7 million pulses a second, and each takes 4.57 pJ of gate drive (17.0 uW) and 1.54 pJ from the control rail on top of its 13.1 uW at rest (18.8 uW in all). The bottom plate, 0.18 pF charged to VOUT out of the series current, takes about 1.3 uW. Those sum to about 202 uW, or 59.7 %, and the remaining 3 to 6 uW of the regulate bench's figure at tt go to the divider, leakage and the output sitting a few millivolts above 1.2 V. Reaching 60 % at every corner needs the gate drive and the control rail cut by about a quarter between them, that is switch widths set by the series phase that they actually get and a leaner phase generator whose latch clocks stop in RUN. The third attempt comes with the power stage drawn in two halves. The row stays listed with its figure.

@@ -827,7 +827,9 @@ capacitor and an 800 pF output capacitor. A clocked double-tail comparator compa
 tap is low the stage makes one charge-transfer pulse (pulse-frequency modulation). The \
 comparator's intermediate stage keeps the latch's kickback off the divider. A current-limited \
 precharge path brings an empty output up on wake, and a small synthesised sequencer steps the \
-macro between power-down, wake and run and raises PG once the output is up."""
+macro between power-down, wake and run and raises PG once the output is up. VIN and VCTL may come up \
+and go down in either order: while VCTL is absent, a guard in the VIN domain holds the precharge switch and \
+the series switches off."""
 
 STABILITY = """\
 No stability or start-up row applies. The macro holds no linear feedback amplifier and no \
