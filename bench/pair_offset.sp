@@ -62,6 +62,7 @@ option maxstep=5p
 setplot const
 let vhalf = vdd_ctl/2
 let range = 20e-3
+let unmeasured = 0
 
 * Bisection on INP - INN for equal fall times of DIP and DIN through half the rail,
 * first with the drawn sa and sb, then with the effect off.
@@ -80,12 +81,20 @@ while pass lt 2
     alter vinp dc = 0.8 + mid/2
     alter vinn dc = 0.8 - mid/2
     tran 5p 20n
+    * A measure that fails leaves the -1 standing, and the step counts as a failed search.
+    let tdip = -1
+    let tdin = -1
     meas tran tdip when v(dip)=vhalf fall=1
     meas tran tdin when v(din)=vhalf fall=1
     let lead = tdin - tdip
     set lead = "$&lead"
+    let measured = (tdip gt 0) & (tdin gt 0)
+    set measured = "$&measured"
     setplot const
     destroy all
+    if $measured eq 0
+      let unmeasured = unmeasured + 1
+    end
     if $lead gt 0
       let hi = mid
     else
@@ -106,12 +115,16 @@ let pair_offset_signed_mv = 1e3*offset
 let pair_offset_abs_mv = abs(pair_offset_signed_mv)
 let pair_offset_control_mv = 1e3*control
 let margin = range - abs(offset)
+if unmeasured gt 0
+  echo pair offset search: DIP or DIN did not fall through half the rail in $&unmeasured steps
+else
 if margin gt 0.1e-3
   echo pair_offset_mv = $&pair_offset_abs_mv
   echo pair_offset_signed_mv = $&pair_offset_signed_mv
   echo pair_offset_control_mv = $&pair_offset_control_mv
 else
   echo pair offset search hit the end of its range
+end
 end
 .endc
 .end
