@@ -175,7 +175,7 @@ No CPU time from ngspice
    This ngspice build has no getrusage. Its rusage prints elapsed time, and its analysis time is wall time too (56.4 s against 49.9 s of CPU with the core shared). ``.ci/run`` prints the CPU of all its children from the shell's ``times``, and ``runs/record_cpu.py`` times each tool from the creation of its log to its last write, because signoff writes the deck and the command file when it queues a run.
 
 Shorter offset, power-down, pulse and sweep records
-   The offset bisection takes ten steps instead of twelve, and the 30-sample sigma at tt went from 2.794231 to 2.794236 mV. Its transients now run with a 0.25 ns step limit in place of the default 0.1 ns, which halves their CPU and moved 12 samples at the three corners by at most one bisection step (49 uV). The power-down current is averaged over ten clock periods from 1 us in a 1.5 us record. Averaged over the second microsecond of a 2 us record it was within 0.3 % of the old 2 to 3 us average at every corner (0.0080178, 0.0016962 and 0.0594253 uA), and the CI run of commit 2acbed9 gives 0.0086, 0.0018 and 0.0620 uA with the supply guard in. The pulse bench takes its back-to-back capacity over four clocks instead of eight, and the two agreed within 0.005 % at all three corners. Each run of the phase generator's EN sweep ends 30 ns after EN falls instead of 45 ns, by when the stage has come to rest at every point. The CI run of commit 2acbed9 gives a least gap of 2.39 and 5.56 ns at ff_hot and ss_cold against 2.37 and 5.54 ns before, and 0.00012 pC of shoot-through at ff_hot against 0.00016 pC, a figure that integrates the overlap of the switch currents over the whole window after EN falls. The wake record ends at 6.5 us instead of 8 us, which still covers the 6 us row from EN's rise at 200 ns. The model bench runs the pulse bench only at its own input voltage, where the model reads its parameters, while model_mean keeps all three, because the model's records in make test sweep the input with its parameters from tt. With these and the sized regulate records, the clean-clone CI run of commit 2acbed9 took 140.6 core-minutes for the whole ``.ci/run`` (``runs/cpu.csv``), against 213 core-minutes of benches recorded for the run of commit 707e640, a record that left out the faults' reruns, make model and signoff's own tools.
+   The offset bisection takes ten steps instead of twelve, and the 30-sample sigma at tt went from 2.794231 to 2.794236 mV. Its transients now run with a 0.25 ns step limit in place of the default 0.1 ns, which halves their CPU and moved 12 samples at the three corners by at most one bisection step (49 uV). The power-down current is averaged over ten clock periods from 1 us in a 1.5 us record. Averaged over the second microsecond of a 2 us record it was within 0.3 % of the old 2 to 3 us average at every corner (0.0080178, 0.0016962 and 0.0594253 uA), and the CI run of commit 20851bb gives 0.0086, 0.0018 and 0.0620 uA with the supply guard in. The pulse bench takes its back-to-back capacity over four clocks instead of eight, and the two agreed within 0.005 % at all three corners. Each run of the phase generator's EN sweep ends 30 ns after EN falls instead of 45 ns, by when the stage has come to rest at every point. The CI run of commit 20851bb gives a least gap of 2.39 and 5.56 ns at ff_hot and ss_cold against 2.37 and 5.54 ns before, and 0.00012 pC of shoot-through at ff_hot against 0.00016 pC, a figure that integrates the overlap of the switch currents over the whole window after EN falls. The wake record ends at 6.5 us instead of 8 us, which still covers the 6 us row from EN's rise at 200 ns. The model bench runs the pulse bench only at its own input voltage, where the model reads its parameters, while model_mean keeps all three, because the model's records in make test sweep the input with its parameters from tt. With these and the sized regulate records, the clean-clone CI run of commit 20851bb took 140.8 core-minutes for the whole ``.ci/run`` (``runs/cpu.csv``), against 213 core-minutes of benches recorded for the run of commit 707e640, a record that left out the faults' reruns, make model and signoff's own tools.
 
 netgen's verdict line
    netgen prints "Circuits match uniquely" even when properties differ, so its output must also be searched for "Property errors were found". The redraw record was checked both ways.
@@ -214,4 +214,4 @@ Kickback at most 3 mV
    Three attempts aimed at it are recorded, and a fourth change moved it too. The first-stage stop after the latch decides took the first cut from 8.1 to 3.8 to 5.1 mV on the schematic. Less contact coverage on the input pair hardly moved the extracted figure, and balancing the DIP and DIN wiring took tt from 5.2 to 5.0 mV. The divider's trim added 0.3 pF at the tap and took ff_hot from 6.0 to 5.4 mV (design runs, and 4.5 to 5.4 mV over the corners in the CI run of commit 707e640). The kickback is the input pair's channel and overlap charge over the tap's capacitance. The specification fixes that capacitance at 2 and 1 pF, and the offset row needs about 10 um2 for each input device, so the pair's charge holds the tap near 5 mV. Getting to 3 mV would take a smaller pair, which spends most of the offset row's margin, or a pre-amplifier ahead of the tap, which the plain double-tail design does not have. The row stays listed with its figure.
 
 Efficiency at least 60 %
-   Two attempts are recorded, both aimed at the binding row: the gate drivers' taper and smaller S1 and S2 in the first cut (6.8 to 3.2 pJ a pulse on the schematic), and the phase generator's rerouting after extraction (49.4 to 50.7 to 53.5 %). The flying capacitor's bottom-plate estimate then came down from 2 pF to the kit's 0.18 pF, which is a correction of the estimate and not an attempt on the row, and the CI run of commit 2acbed9 gives 57.4 to 58.0 % at tt, 56.7 to 58.7 % at ss_cold and 55.5 to 55.6 % at ff_hot. An earlier version of this note left the bottom plate out of the losses and took the gate energy at 3.6 V (5.4 pJ) for a row at 3.3 V. The ceiling at 3.3 V is VOUT / (VIN / 2) = 72.7 %, that is 165 uW of input for 120 uW delivered. The model_mean run at tt in the CI run of commit 2acbed9 ran the pulse bench at 3.3 V: each pulse carries 26.9 pC, so 100 uA takes about 3.7 million pulses a second, and each takes 4.57 pJ of gate drive (17.0 uW) and 1.54 pJ from the control rail on top of its 13.1 uW at rest (18.8 uW in all). The bottom plate, 0.18 pF charged to VOUT out of the series current, takes about 1.3 uW. Those sum to about 202 uW, or 59.7 %, and the remaining 3 to 6 uW of the regulate bench's figure at tt go to the divider, leakage and the output sitting a few millivolts above 1.2 V. Reaching 60 % at every corner needs the gate drive and the control rail cut by about a quarter between them, that is switch widths set by the series phase that they actually get and a leaner phase generator whose latch clocks stop in RUN. The third attempt comes with the power stage drawn in two halves. The row stays listed with its figure.
+   Two attempts are recorded, both aimed at the binding row: the gate drivers' taper and smaller S1 and S2 in the first cut (6.8 to 3.2 pJ a pulse on the schematic), and the phase generator's rerouting after extraction (49.4 to 50.7 to 53.5 %). The flying capacitor's bottom-plate estimate then came down from 2 pF to the kit's 0.18 pF, which is a correction of the estimate and not an attempt on the row, and the CI run of commit 20851bb gives 57.4 to 58.0 % at tt, 56.7 to 58.7 % at ss_cold and 55.5 to 55.6 % at ff_hot. An earlier version of this note left the bottom plate out of the losses and took the gate energy at 3.6 V (5.4 pJ) for a row at 3.3 V. The ceiling at 3.3 V is VOUT / (VIN / 2) = 72.7 %, that is 165 uW of input for 120 uW delivered. The model_mean run at tt in the CI run of commit 20851bb ran the pulse bench at 3.3 V: each pulse carries 26.9 pC, so 100 uA takes about 3.7 million pulses a second, and each takes 4.57 pJ of gate drive (17.0 uW) and 1.54 pJ from the control rail on top of its 13.1 uW at rest (18.8 uW in all). The bottom plate, 0.18 pF charged to VOUT out of the series current, takes about 1.3 uW. Those sum to about 202 uW, or 59.7 %, and the remaining 3 to 6 uW of the regulate bench's figure at tt go to the divider, leakage and the output sitting a few millivolts above 1.2 V. Reaching 60 % at every corner needs the gate drive and the control rail cut by about a quarter between them, that is switch widths set by the series phase that they actually get and a leaner phase generator whose latch clocks stop in RUN. The third attempt comes with the power stage drawn in two halves. The row stays listed with its figure.

@@ -25,7 +25,7 @@ hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200
 
 ## Results
 
-All figures below come from the CI run of commit 2acbed9 in a clean clone on 2026-12-26 (`make test`: SIGNOFF PASS for all three configurations, `signoff/comparator.toml`, `signoff/phase_gen.toml` and `signoff/hoist_pump.toml`, 26.1 minutes on 8 cores and 140.6 core-minutes of CPU for the whole `.ci/run`). The full table, with plots, is in the [datasheet](doc/datasheet.md), which `make datasheet` wrote from that run. The comparator and the phase generator are simulated from their extracted layouts (capacitance only) in every bench that uses them. The divider, power stage and precharge are simulated from their schematics with estimated wire loads and bottom plates, and the sequencer as synthesised kit cells. signoff calls such a run "schematic", because not every block in it is extracted. Rows marked model are figures of the event-driven model, whose parameters come from block benches at the same corner. Where a row has two mismatch seeds, the range over both is given. tt is 1.8 V, 3.3 V, 25 C; ss_cold is 1.62 V, 3.0 V, -40 C; ff_hot is 1.98 V, 3.6 V, 85 C, each with the input voltage and load that the row sets.
+All figures below come from the CI run of commit 20851bb in a clean clone on 2026-12-26 (`make test`: SIGNOFF PASS for all three configurations, `signoff/comparator.toml`, `signoff/phase_gen.toml` and `signoff/hoist_pump.toml`, 26.4 minutes on 8 cores and 140.8 core-minutes of CPU for the whole `.ci/run`). The full table, with plots, is in the [datasheet](doc/datasheet.md), which `make datasheet` wrote from that run. The comparator and the phase generator are simulated from their extracted layouts (capacitance only) in every bench that uses them. The divider, power stage and precharge are simulated from their schematics with estimated wire loads and bottom plates, and the sequencer as synthesised kit cells. signoff calls such a run "schematic", because not every block in it is extracted. Rows marked model are figures of the event-driven model, whose parameters come from block benches at the same corner. Where a row has two mismatch seeds, the range over both is given. tt is 1.8 V, 3.3 V, 25 C; ss_cold is 1.62 V, 3.0 V, -40 C; ff_hot is 1.98 V, 3.6 V, 85 C, each with the input voltage and load that the row sets.
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ All figures below come from the CI run of commit 2acbed9 in a clean clone on 202
 | pair_offset (own) | input pair with its drawn diffusion edges | at most 1 mV | 0.71 mV | 0.71 mV | 0.71 mV |
 | supply_order_output_rise (own) | VIN up with VCTL absent, at power-up and later, 10 uA | at most 50 mV | 0.29 mV | 0.23 mV | 0.37 mV |
 | supply_order_vin_current (own) | VIN current with VCTL absent | at most 1 uA | 0.003 uA | 0.001 uA | 0.006 uA |
-| supply_order_output_low and _high (own) | output 3 to 5 us after each return of VCTL | 1.16 to 1.24 V | 1.213 to 1.216 V | 1.203 to 1.206 V | 1.217 to 1.226 V |
+| supply_order_output_low and _high (own) | output 3 to 5 us after each return of VCTL | 1.16 to 1.24 V | 1.213 to 1.216 V | 1.202 to 1.206 V | 1.217 to 1.226 V |
 | supply_order_power_good (own) | returns after which PG is not high | 0 | 0 | 0 | 0 |
 | break_before_make_gap (own) | EN fall swept, 3.6 V | at least 1 ns | | 5.56 ns | 2.39 ns |
 | shoot_through (own) | EN fall swept, 3.6 V | at most 0.05 pC | | 6.3e-9 pC | 0.00012 pC |
@@ -69,7 +69,7 @@ Both are DRC clean in Magic's rules and KLayout's deck and match their schematic
 
 Three changes since the CI run of commit 707e640 move these figures. A guard in the phase generator's VIN domain, a latch that VCTL clears and a starved detector sets again, now holds PREH low, SER low and PAR high while the control rail is absent. Before it, the supply-order bench took the output to 3.2 V at tt with VCTL absent. The comparator's input pair has two dummy fingers abutted at each end of its diffusion, which brings the pair's diffusion-edge offset from 5.1 mV to 0.71 mV at the tap on a bench with the drawn sa and sb, because the extraction carries no such values. The flying capacitor's bottom-plate estimate is now the kit's figure for met3 over field, 0.18 pF in place of 2 pF, and the efficiency rose from 50.9 to 53.5 % to 55.5 to 58.7 % over the corners. Because the smaller plate no longer slows the bottom node, S4 is now 34 um against 16 um for S3, so the plate stays above -0.25 V. The hand-over overshoot at ss_cold rose from 10.7 to 22.7 mV with these changes, still inside its stretch row. Each of these, with its cause and the runs behind it, is in `doc/notes.rst`.
 
-Two stretch rows are missed and gate nothing, and they stand in `signoff/pending` with their figures and the attempts made on them. The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The 3:2 mode that the specification names as later work is not built, and stands in `signoff/pending` as a part. The CPU time of every tool that the run started, faults' reruns included, is in `runs/cpu.csv`, with the 140.6 core-minutes that `.ci/run` printed for itself, and the model's speed against the transistors in `runs/model_speed.md`. Every figure of every block's shortest bench at the four crossings of the specification's ranges is in `runs/crossings.md` (schematic at commit 8c2878e, all rows met, before the divider's trim and the changes above), and the check that the drawn sheets match the earlier netlists is in `runs/schematic_redraw.md`.
+Two stretch rows are missed and gate nothing, and they stand in `signoff/pending` with their figures and the attempts made on them. The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The 3:2 mode that the specification names as later work is not built, and stands in `signoff/pending` as a part. The CPU time of every tool that the run started, faults' reruns included, is in `runs/cpu.csv`, with the 140.8 core-minutes that `.ci/run` printed for itself, and the model's speed against the transistors in `runs/model_speed.md`. Every figure of every block's shortest bench at the four crossings of the specification's ranges is in `runs/crossings.md` (schematic at commit 8c2878e, all rows met, before the divider's trim and the changes above), and the check that the drawn sheets match the earlier netlists is in `runs/schematic_redraw.md`.
 
 | Comparator | Phase generator |
 |---|---|
