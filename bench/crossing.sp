@@ -44,7 +44,7 @@ xcmp tap vref cclk outp outn VCTL 0 comparator
 
 xpg clki cke run zero outp outn dec cclk ser serb par preh VCTL VIN 0 phase_gen
 xpre preh VIN VOUT 0 precharge
-xdut ser serb par VIN VOUT 0 power_stage
+xdut ser serb par par par 0 VIN VOUT 0 power_stage
 
 * output held near the trip point
 vout VOUT 0 {hold}

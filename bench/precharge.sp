@@ -17,7 +17,7 @@ xbcke cke_s 0 0 vbench vbench cke sky130_fd_sc_hd__buf_1
 xbpre pre_s 0 0 vbench vbench pre sky130_fd_sc_hd__buf_1
 xbzero 0 0 0 vbench vbench zero sky130_fd_sc_hd__buf_1
 xpg zero cke zero pre zero zero dec cclk ser serb par preh VCTL VIN 0 phase_gen
-xsw ser serb par VIN vstage 0 power_stage
+xsw ser serb par par par 0 VIN vstage 0 power_stage
 vstage vstage 0 1.2
 
 * output held by a slow ramp, current read in its source

@@ -39,7 +39,7 @@ xcmp tap vref cclk outp outn VCTL 0 comparator
 
 xpg clki cke run zero outp outn dec cclk ser serb par preh VCTL VDRV 0 phase_gen
 xpre preh VIN VOUT 0 precharge
-xdut ser serb par VIN VOUT 0 power_stage
+xdut ser serb par par par 0 VIN VOUT 0 power_stage
 
 * output held at 1.2 V for the single pulse and at 1.16 V for the back-to-back run
 vout VOUT 0 pwl(0 1.2 500n 1.2 510n 1.16)

@@ -12,7 +12,7 @@ vload vout load 0
 iload load 0 {iload}
 
 .ic v(vout)=1.2
-.save v(vout) v(vin) v(vctl) i(vvin) i(vvctl) i(vload) v(xdut.ser) v(xdut.xstage.bot)
+.save v(vout) v(vin) v(vctl) i(vvin) i(vvctl) i(vload) v(xdut.ser) v(xdut.xstage.b1) v(xdut.xstage.b2)
 
 * Steps of up to 0.5 ns with KLU run about 3.5 times faster than 0.1 ns steps. Output
 * interpolation is left off, because with a step limit above the print step it corrupted the run.
@@ -36,8 +36,12 @@ end
 let record_end = 2u + window
 tran 0.1n $&record_end 0 0.5n
 
-* lowest flying bottom plate, kept off the drain junctions of S2 and S4
-meas tran bottom_min min v(xdut.xstage.bot) from=2u
+* lowest flying bottom plate of either half, kept off the drain junctions of S2 and S4
+meas tran bottom_min min v(xdut.xstage.b1) from=2u
+meas tran bottom_min_b2 min v(xdut.xstage.b2) from=2u
+if bottom_min_b2 lt bottom_min
+  let bottom_min = bottom_min_b2
+end
 echo "bottom_plate_min_v = $&bottom_min"
 
 let vout = v(vout)

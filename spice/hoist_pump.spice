@@ -11,7 +11,9 @@ xsequencer clki EN dec cke pre run PG VCTL VSS sequencer
 xphase clki cke run pre outp outn dec cclk ser serb par preh VCTL VIN VSS phase_gen
 xcomparator tap VREF cclk outp outn VCTL VSS comparator
 xdivider VOUT tap VSS divider
-xstage ser serb par VIN VOUT VSS power_stage
+* Both halves run 2:1, so PAR drives S4b, S3a and the 2:1 pair together. S5 is held off
+* at VSS until the phase generator makes the mode gates.
+xstage ser serb par par par VSS VIN VOUT VSS power_stage
 xprecharge preh VIN VOUT VSS precharge
 
 * wire loads between blocks, estimates before layout
