@@ -17,6 +17,8 @@ sys.path.insert(0, str(ROOT))
 from hoist_pump import measure, model  # noqa: E402
 
 PULSE_VINS = (3.0, 3.3, 3.6)
+# top and bottom plate of each half of the flying capacitor
+FLYING_HALVES = (("t1", "b1"), ("t2", "b2"))
 # The crossing bench's ramp starts above the offset bench's trip level and runs well below it.
 CROSSING_START = 300e-9
 CROSSING_ABOVE = 8e-3
@@ -239,10 +241,16 @@ def parameters(env, log, pulse_vins=PULSE_VINS):
         return sum(unit[(width, length)] for owner, a, b, width, length in found["mim"]
                    if owner == cell and {a, b} == set(nodes))
 
-    cout, cfly = mim_sum("power_stage", ("VOUT", "VSS")), mim_sum("power_stage", ("top", "bot"))
-    bottom = sum(value for owner, a, b, value in found["plain"] if owner == "power_stage" and a == "bot")
+    cout = mim_sum("power_stage", ("VOUT", "VSS"))
+    cfly = sum(mim_sum("power_stage", (top, bottom)) for top, bottom in FLYING_HALVES)
+    # Everything on a bottom plate but its own MIM units: the estimates on the sheet, or once the
+    # stage is drawn, the extracted plate and wiring capacitance to every other net.
+    flying = {node for half in FLYING_HALVES for node in half}
+    bottom_nodes = {bottom for _, bottom in FLYING_HALVES}
+    bottom = sum(value for owner, a, b, value in found["plain"] if owner == "power_stage"
+                 and ({a, b} & bottom_nodes) and not {a, b} <= flying)
     if not (cout > 0 and cfly > 0 and bottom > 0):
-        raise BenchError("power stage netlist lacks COUT, CFLY or the bottom-plate estimate")
+        raise BenchError("power stage netlist lacks COUT, the flying halves or a bottom-plate capacitance")
     divider_top = mim_sum("divider", ("TAP", "OUT"))
     divider_bottom = mim_sum("divider", ("TAP", "VSS"))
     divider_plate = sum(value for owner, a, b, value in found["plain"] if owner == "divider")
@@ -250,7 +258,7 @@ def parameters(env, log, pulse_vins=PULSE_VINS):
     extra = divider_top * divider_bottom / (divider_top + divider_bottom) + divider_plate + top_wire("VOUT")
     put("cout_f", cout, "F", netlist_source)
     put("cfly_f", cfly, "F", netlist_source)
-    put("bottom_plate_f", bottom, "F", "Cbottom_fly of power_stage in the run's netlist")
+    put("bottom_plate_f", bottom, "F", "capacitance of b1 and b2 to other nets in the run's power_stage netlist")
     put("output_extra_f", extra, "F", "divider capacitors and plate estimate, top-level VOUT wire load")
 
     # divider: DC ratio and current

@@ -37,7 +37,8 @@ xcmp tap vref cclk outp outn VCTL 0 comparator
 
 xpg clki cke run zero outp outn dec cclk ser serb par preh VCTL VIN 0 phase_gen
 xpre preh VIN VOUT 0 precharge
-xstage ser serb par VIN VOUT 0 power_stage
+* the power stage as kit devices, so that each switch's current can be probed
+.include bench/stage_load.spice
 * output held through 1 Ohm
 vhold hold 0 1.2
 rhold hold VOUT 1
@@ -46,9 +47,11 @@ rhold hold VOUT 1
 
 .control
 set num_threads=1
-save v(ser) v(serb) v(par) v(xpg.ser_go) v(xpg.ls_ser)
-save @m.xstage.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xstage.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xstage.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xstage.xm4.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(ser) v(serb) v(par) v(s2gate) v(xpg.ser_go) v(xpg.ls_ser)
+save @m.xs1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xs1b.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xs2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xs2b.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xs3a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xs3b.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xs4a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xs4b.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * gate levels: 0.5 V from each gate's off rail
 let on_n = 0.5
@@ -77,7 +80,7 @@ while j < runs
   * the stage must come to rest in the parallel phase
   let n = length(v(par)) - 1
   let rest = 1
-  if v(par)[n] < on_p | v(ser)[n] > on_n | v(serb)[n] < on_p
+  if v(par)[n] < on_p | v(s2gate)[n] > on_n | v(serb)[n] < on_p
     let rest = 0
     let failures = failures + 1
     let gap_min = -1
@@ -87,7 +90,7 @@ while j < runs
   * switch events after the second clock edge, measured only where they happen
   let after = time gt 60n
   let par_went = vecmin(v(par) + 100 * (1 - after)) lt on_n
-  let s2_went = vecmax(v(ser) * after) gt on_n
+  let s2_went = vecmax(v(s2gate) * after) gt on_n
   let s1_went = vecmin(v(serb) + 100 * (1 - after)) lt on_p
   if rest & par_went & (s1_went | s2_went)
     meas tran t_par_off when v(par)=$&on_n fall=1 from=60n
@@ -95,8 +98,8 @@ while j < runs
     let ser_on = 1
     let ser_off = 0
     if s2_went
-      meas tran t_s2_on when v(ser)=$&on_n rise=1 from=60n
-      meas tran t_s2_off when v(ser)=$&on_n fall=1 from=60n
+      meas tran t_s2_on when v(s2gate)=$&on_n rise=1 from=60n
+      meas tran t_s2_off when v(s2gate)=$&on_n fall=1 from=60n
       let ser_on = t_s2_on
       let ser_off = t_s2_off
     end
@@ -126,22 +129,38 @@ while j < runs
     echo "EN fall at $&te s: gaps $&show_make ns and $&show_break ns"
   end
 
-  * shoot-through charge, S1 with S3 and S2 with S4
-  let i1 = abs(@m.xstage.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
-  let i2 = abs(@m.xstage.xm2.msky130_fd_pr__nfet_g5v0d10v5[id])
-  let i3 = abs(@m.xstage.xm3.msky130_fd_pr__nfet_g5v0d10v5[id])
-  let i4 = abs(@m.xstage.xm4.msky130_fd_pr__nfet_g5v0d10v5[id])
-  let both13 = (i1 + i3 - abs(i1 - i3)) / 2
-  let both24 = (i2 + i4 - abs(i2 - i4)) / 2
-  let q13 = -1
-  let q24 = -1
-  meas tran q13 integ both13 from=60n
-  meas tran q24 integ both24 from=60n
-  if q13 > overlap_max
-    let overlap_max = q13
+  * shoot-through charge of each half, S1 with S3 and S2 with S4
+  let i1a = abs(@m.xs1a.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let i1b = abs(@m.xs1b.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let i2a = abs(@m.xs2a.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let i2b = abs(@m.xs2b.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let i3a = abs(@m.xs3a.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let i3b = abs(@m.xs3b.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let i4a = abs(@m.xs4a.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let i4b = abs(@m.xs4b.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let both13a = (i1a + i3a - abs(i1a - i3a)) / 2
+  let both13b = (i1b + i3b - abs(i1b - i3b)) / 2
+  let both24a = (i2a + i4a - abs(i2a - i4a)) / 2
+  let both24b = (i2b + i4b - abs(i2b - i4b)) / 2
+  let q13a = -1
+  let q13b = -1
+  let q24a = -1
+  let q24b = -1
+  meas tran q13a integ both13a from=60n
+  meas tran q13b integ both13b from=60n
+  meas tran q24a integ both24a from=60n
+  meas tran q24b integ both24b from=60n
+  if q13a > overlap_max
+    let overlap_max = q13a
   end
-  if q24 > overlap_max
-    let overlap_max = q24
+  if q13b > overlap_max
+    let overlap_max = q13b
+  end
+  if q24a > overlap_max
+    let overlap_max = q24a
+  end
+  if q24b > overlap_max
+    let overlap_max = q24b
   end
 
   * SER shifter delay, full pulse of the first period

@@ -25,23 +25,9 @@ xbpre 0 0 0 vbench vbench pre sky130_fd_sc_hd__buf_1
 
 xpg clk cke run pre outp outn dec cclk ser serb par preh VCTL VIN 0 phase_gen
 
-* next stage as kit devices: the power stage's four switches with its flying capacitor,
-* and the precharge gate driver with the switch gate it drives. Sizes follow power_stage.sch
-* and precharge.sch, so a change there must be made here too.
-xs1 top serb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xs2 bot ser VOUT 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xs3 top par VOUT 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xs4 bot par 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=34 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
-xcfly1 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
-xcfly2 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
-xcfly3 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
-xcfly4 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
-xcfly5 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
-xcfly6 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
-xcfly7 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
-xcfly8 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
-xcfly9 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
-xcfly10 top bot sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
+* next stage as kit devices: the power stage's switches, gate boost and flying halves, and the
+* precharge gate driver with the switch gate it drives (sizes follow precharge.sch)
+.include bench/stage_load.spice
 xpren pgate preh 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprep pgate preh VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpresw VIN pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
