@@ -40,7 +40,7 @@ N -760 -440 860 -440 {lab=VIN}
 N -760 440 1400 440 {lab=VSS}
 N -760 -300 -580 -300 {lab=SERB}
 N -760 200 -440 200 {lab=SER}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -560 -300 0 0 {name=MBPRE W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -560 -300 0 0 {name=MBPRE W=3 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N -540 -330 -540 -360 {lab=VOUT}
 C {devices/lab_pin.sym} -540 -360 0 0 {name=l1 lab=VOUT}
 N -540 -300 -500 -300 {lab=VSS}
@@ -48,10 +48,10 @@ C {devices/lab_pin.sym} -500 -300 0 1 {name=l2 lab=VSS}
 N -540 -270 -540 -200 {lab=boot}
 N -540 -200 -260 -200 {lab=boot}
 C {devices/lab_wire.sym} -480 -200 0 0 {name=l3 lab=boot}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -120 0 0 {name=CBOOT model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -120 0 0 {name=CBOOT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N -440 -150 -440 -200 {lab=boot}
 N -440 -90 -440 200 {lab=SER}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -320 -120 0 0 {name=MBUP W=4 L=0.5 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -320 -120 0 0 {name=MBUP W=6 L=0.5 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N -300 -150 -300 -200 {lab=boot}
 N -300 -120 -260 -120 {lab=boot}
 N -260 -120 -260 -200 {lab=boot}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} -360 -120 0 0 {name=l4 lab=SERB}
 N -300 -90 -300 60 {lab=s2gate}
 N -300 0 -200 0 {lab=s2gate}
 C {devices/lab_pin.sym} -200 0 0 1 {name=l5 lab=s2gate}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -320 90 0 0 {name=MBDN W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -320 90 0 0 {name=MBDN W=3 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N -360 90 -340 90 {lab=SERB}
 C {devices/lab_pin.sym} -360 90 0 0 {name=l6 lab=SERB}
 N -300 120 -300 440 {lab=VSS}
@@ -92,7 +92,7 @@ N 120 170 120 120 {lab=b1}
 N 120 230 120 440 {lab=VSS}
 C {devices/capa.sym} 300 -170 0 0 {name=Cwire_top1 value=10f m=1}
 C {devices/lab_pin.sym} 300 -140 0 0 {name=l11 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -120 0 0 {name=MS3A W=8 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -120 0 0 {name=MS3A W=12 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 420 -150 420 -200 {lab=t1}
 N 340 -120 380 -120 {lab=PAR}
 C {devices/lab_pin.sym} 340 -120 0 0 {name=l12 lab=PAR}
@@ -101,14 +101,14 @@ N 420 -120 460 -120 {lab=VOUT}
 N 460 -120 460 -40 {lab=VOUT}
 N 420 -40 500 -40 {lab=VOUT}
 C {devices/lab_pin.sym} 500 -40 0 1 {name=l13 lab=VOUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 40 2 1 {name=MS2A W=10 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 40 2 1 {name=MS2A W=20 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 420 10 420 -40 {lab=VOUT}
 N 420 70 420 120 {lab=b1}
 N 340 40 380 40 {lab=s2gate}
 C {devices/lab_pin.sym} 340 40 0 0 {name=l14 lab=s2gate}
 N 420 40 460 40 {lab=VSS}
 C {devices/lab_pin.sym} 460 40 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -40 0 0 {name=MS5 W=8 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -40 0 0 {name=MS5 W=12 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 620 -70 620 -200 {lab=t2}
 N 620 -10 620 120 {lab=b1}
 N 560 -40 580 -40 {lab=PAR32}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1140 -120 0 0 {name=l23 lab=PAR21}
 N 1220 -90 1220 -40 {lab=VOUT}
 N 1220 -120 1260 -120 {lab=VSS}
 C {devices/lab_pin.sym} 1260 -120 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 40 2 1 {name=MS2B W=10 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 40 2 1 {name=MS2B W=20 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 1220 10 1220 -40 {lab=VOUT}
 N 1220 70 1220 120 {lab=b2}
 N 1140 40 1180 40 {lab=s2gate}
