@@ -20,6 +20,10 @@ T {S4b closes first and opens last in 3:2, and must be
 much the strongest of S3a, S5 and S4b at 3.6 V, so b2
 stays above -0.25 V while the string dumps into VOUT} 660 300 0 0 0.2 0.2 {}
 T {S5, 3:2 only} 560 -120 0 0 0.2 0.2 {}
+T {S1a and S1b take most of the series drop, so their width
+sets the 3:2 capacity at 2.5 V. Wider, a 2:1 pulse at 3.6 V
+and ff_hot would carry over 40 pC and lift the mean.} 120 -580 0 0 0.2 0.2 {}
+T {S2a and S2b: wider buys little once S1 dominates} 240 150 0 0 0.2 0.2 {}
 T {C1 and C2, 5 units of 2 pF each,
 bottom plates on b1 and b2} 100 -10 0 0 0.2 0.2 {}
 T {output capacitor,
@@ -48,10 +52,10 @@ C {devices/lab_pin.sym} -500 -300 0 1 {name=l2 lab=VSS}
 N -540 -270 -540 -200 {lab=boot}
 N -540 -200 -260 -200 {lab=boot}
 C {devices/lab_wire.sym} -480 -200 0 0 {name=l3 lab=boot}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -120 0 0 {name=CBOOT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -120 0 0 {name=CBOOT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 N -440 -150 -440 -200 {lab=boot}
 N -440 -90 -440 200 {lab=SER}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -320 -120 0 0 {name=MBUP W=6 L=0.5 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -320 -120 0 0 {name=MBUP W=5 L=0.5 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N -300 -150 -300 -200 {lab=boot}
 N -300 -120 -260 -120 {lab=boot}
 N -260 -120 -260 -200 {lab=boot}
@@ -66,7 +70,7 @@ C {devices/lab_pin.sym} -360 90 0 0 {name=l6 lab=SERB}
 N -300 120 -300 440 {lab=VSS}
 N -300 90 -260 90 {lab=VSS}
 N -260 90 -260 440 {lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MS1A W=10 L=0.5 nf=2 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MS1A W=14 L=0.5 nf=2 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 20 -330 20 -440 {lab=VIN}
 N 20 -300 60 -300 {lab=VIN}
 N 60 -300 60 -440 {lab=VIN}
@@ -101,7 +105,7 @@ N 420 -120 460 -120 {lab=VOUT}
 N 460 -120 460 -40 {lab=VOUT}
 N 420 -40 500 -40 {lab=VOUT}
 C {devices/lab_pin.sym} 500 -40 0 1 {name=l13 lab=VOUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 40 2 1 {name=MS2A W=20 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 40 2 1 {name=MS2A W=14 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 420 10 420 -40 {lab=VOUT}
 N 420 70 420 120 {lab=b1}
 N 340 40 380 40 {lab=s2gate}
@@ -115,7 +119,7 @@ N 560 -40 580 -40 {lab=PAR32}
 C {devices/lab_pin.sym} 560 -40 0 0 {name=l16 lab=PAR32}
 N 620 -40 660 -40 {lab=VSS}
 C {devices/lab_pin.sym} 660 -40 0 1 {name=l17 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -300 0 0 {name=MS1B W=10 L=0.5 nf=2 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -300 0 0 {name=MS1B W=14 L=0.5 nf=2 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 820 -330 820 -440 {lab=VIN}
 N 820 -300 860 -300 {lab=VIN}
 N 860 -300 860 -440 {lab=VIN}
@@ -129,7 +133,7 @@ N 1000 -70 1000 -200 {lab=t2}
 N 1000 -10 1000 120 {lab=b2}
 N 820 120 1220 120 {lab=b2}
 C {devices/lab_wire.sym} 1080 120 0 0 {name=l20 lab=b2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 240 0 0 {name=MS4B W=34 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 240 0 0 {name=MS4B W=26 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 820 210 820 120 {lab=b2}
 N 820 270 820 440 {lab=VSS}
 N 820 240 860 240 {lab=VSS}
@@ -148,7 +152,7 @@ C {devices/lab_pin.sym} 1140 -120 0 0 {name=l23 lab=PAR21}
 N 1220 -90 1220 -40 {lab=VOUT}
 N 1220 -120 1260 -120 {lab=VSS}
 C {devices/lab_pin.sym} 1260 -120 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 40 2 1 {name=MS2B W=20 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 40 2 1 {name=MS2B W=14 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 1220 10 1220 -40 {lab=VOUT}
 N 1220 70 1220 120 {lab=b2}
 N 1140 40 1180 40 {lab=s2gate}
