@@ -6,15 +6,16 @@ In the bench, S4b's gate is PAR or a delayed PAR and the S3a and S5 gate is PAR 
 
 ## Sizes
 
-| Device | Before | Attempt 1 (kept) |
-|---|---|---|
-| MS2A, MS2B | W 10, nf 2 | W 20, nf 4 |
-| CBOOT | 14 x 14 um | 20 x 20 um |
-| MBPRE, MBDN | W 2 | W 3 |
-| MBUP | W 4 | W 6 |
-| MS3A | W 8, nf 2 | W 12, nf 2 |
-| MS5 | W 8, nf 2 | W 12, nf 2 |
-| MS4B | W 34, nf 4 | unchanged |
+| Device | Before | Attempt 1 | Attempt 2 (kept) |
+|---|---|---|---|
+| MS1A, MS1B | W 10, nf 2 | unchanged | W 14, nf 2 |
+| MS2A, MS2B | W 10, nf 2 | W 20, nf 4 | W 14, nf 2 |
+| CBOOT | 14 x 14 um | 20 x 20 um | 17 x 17 um |
+| MBPRE, MBDN | W 2 | W 3 | W 3 |
+| MBUP | W 4 | W 6 | W 5 |
+| MS3A | W 8, nf 2 | W 12, nf 2 | W 12, nf 2 |
+| MS5 | W 8, nf 2 | W 12, nf 2 | W 12, nf 2 |
+| MS4B | W 34, nf 4 | unchanged | W 26, nf 4 |
 
 Every length is 0.5 um. CBOOT grows with the S2 gates, so it stays about ten times their capacitance.
 
@@ -32,6 +33,10 @@ Capacity is back-to-back pulses into 1.16 V, charge per pulse is one pulse into 
 | attempt 1 | ff_hot, 3.0 V | 26.03 | 555.2 | -0.124 | -0.208 | 0.120 | 5.2 | 6.06 | 18.38 | 1.29 | 0.26 | 2.84 | 27.0 |
 | attempt 1 | ff_hot_high, 3.6 V | 41.26 | 860.2 | -0.160 | -0.214 | 0.106 | 5.3 | 9.40 | 18.53 | 1.01 | 0.21 | 2.76 | 27.0 |
 | attempt 1 | tt, 2.7 V | 19.74 | 430.0 | -0.045 | -0.216 | 0.133 | 4.0 | 4.52 | 16.84 | 1.44 | 0.28 | 3.89 | 27.8 |
+| attempt 2 | ss_cold, 2.5 V | 15.98 | 336.1 | 0.023 | -0.181 | 0.147 | 3.2 | 3.52 | 12.75 | 1.58 | 0.28 | 6.32 | 25.3 |
+| attempt 2 | ff_hot, 3.0 V | 28.02 | 592.2 | -0.148 | -0.191 | 0.110 | 6.3 | 5.85 | 18.43 | 1.35 | 0.23 | 2.85 | 26.9 |
+| attempt 2 | ff_hot_high, 3.6 V | 43.80 | 909.0 | -0.175 | -0.217 | 0.165 | 6.6 | 9.04 | 18.61 | 1.04 | 0.19 | 2.76 | 27 |
+| attempt 2 | tt, 2.7 V | 21.90 | 470.9 | -0.063 | -0.195 | 0.149 | 5.0 | 4.32 | 16.84 | 1.48 | 0.26 | 3.86 | 27 |
 
 The first two rows are the bench before its delay was lengthened to about a nanosecond, and are kept only as a record.
 
@@ -45,11 +50,14 @@ The first two rows are the bench before its delay was lengthened to about a nano
 | attempt 1 | tt, 3.3 V | 29.84 | 643.8 | 5.66 | 25.7 |
 | attempt 1 | ss_cold, 3.0 V | 19.34 | 428.1 | 4.45 | 26.6 |
 | attempt 1 | ff_hot, 3.6 V | 37.33 | 791.7 | 7.15 | 28.9 |
+| attempt 2 | tt, 3.3 V | 31.98 | 688.0 | 5.47 | 25.1 |
+| attempt 2 | ss_cold, 3.0 V | 21.40 | 471.9 | 4.24 | 24.9 |
+| attempt 2 | ff_hot, 3.6 V | 39.26 | 831.4 | 6.88 | 27.1 |
 
-The 2:1 capacity at 3.0 V, ss_cold stays above 300 uA and the charge per pulse at 3.6 V, ff_hot stays under 40 pC. Gate energy rises by about 9 to 11 %.
+The 2:1 capacity at 3.0 V, ss_cold stays above 300 uA and the charge per pulse at 3.6 V, ff_hot stays under 40 pC in both attempts. Gate energy rose by 9 to 11 % in attempt 1. In attempt 2 it is 5 % above the first sizes at tt, but each pulse carries 13 % more charge, so the gate and control-rail energy for each coulomb delivered falls by 8 % at ff_hot and 3.3 V (26.3 against 28.6 uW at 100 uA, design runs of the pulse bench).
 
 ## Notes
 
-With the sizes as drawn before, the final bench gives 246 uA at 2.5 V, ss_cold, short of 250 uA. The series phase sets it. At the end of the 13 ns series phase each half is about 0.3 V short of VIN - VOUT, and of its drop S1 takes about three quarters and S2 one quarter, while the string's parallel phase is left about 0.16 V short of settled. S1 is not ours to change, so S2 was doubled, with CBOOT and the boost switches scaled to keep the boost at about 90 %, and S3a and S5 were widened by half.
+With the sizes as drawn before, the final bench gives 246 uA at 2.5 V, ss_cold, short of 250 uA. The series phase sets it. At the end of the 13 ns series phase each half is about 0.3 V short of VIN - VOUT, and of its drop S1 takes about three quarters and S2 one quarter, while the string's parallel phase is left about 0.16 V short of settled. Attempt 1 held S1 and doubled S2, with CBOOT and the boost switches scaled to keep the boost at about 90 %, and widened S3a and S5 by half. That met 250 uA at the cost of 2:1 gate drive. Attempt 2 widened S1 instead, to 14 um, where a 2:1 pulse at 3.6 V and ff_hot stays just under 40 pC, and brought S2 back to 14 um: 336 uA at 2.5 V, ss_cold. S2 at 10 um with the same S1 gave 322 uA, so S2 width buys little once S1 is wider. S4b came down to 26 um, which leaves it at 6.6 % of the string's drop at 3.6 V, under the 8 % that keeps b2 above -0.25 V.
 
-The lowest b2 does not come from the string's discharge. At 3.6 V, ff_hot b2 falls to -0.16 V while the string conducts, but to -0.21 V as S4b opens with b2 and t2 left floating (its channel charge and gate overlap), and as SERB falls at the start of the series phase. A wider S4b would lower b2 further, so S4b was left as drawn, at about 5 % of the string's drop.
+The lowest b2 does not come from the string's discharge. At 3.6 V, ff_hot b2 falls to -0.16 V while the string conducts, but to -0.21 V as S4b opens with b2 and t2 left floating (its channel charge and gate overlap), and as SERB falls at the start of the series phase. A wider S4b would lower b2 further, so attempt 1 left it as drawn, and attempt 2 narrowed it.
