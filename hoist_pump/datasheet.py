@@ -822,7 +822,8 @@ def block_section(root, signoff_root, name, out):
 OVERVIEW = """\
 hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200 uA from a 3.0 to \
 3.6 V battery. It is a 2:1 series-parallel switched-capacitor converter with a 20 pF flying \
-capacitor and an 800 pF output capacitor. A clocked double-tail comparator compares a tap of a \
+capacitor, drawn as two 10 pF halves with their own switches so that a 3:2 ratio can be added, \
+and an 800 pF output capacitor. A clocked double-tail comparator compares a tap of a \
 3 MOhm divider on the output with the 0.8 V reference, and at each rising clock edge where the \
 tap is low the stage makes one charge-transfer pulse (pulse-frequency modulation). The \
 comparator's intermediate stage keeps the latch's kickback off the divider. A current-limited \
@@ -927,7 +928,7 @@ def build(root, signoff_root, model_folder, out, img):
         "",
         "Every figure below is signoff's own, read from its table of the run named above, and each "
         "status is signoff's verdict on the row. signoff calls a run \"schematic\" unless every block in it "
-        "is extracted, so a row whose bench holds an extracted comparator or phase generator beside schematic "
+        "is extracted, so a row whose bench holds extracted blocks beside schematic "
         "blocks still reads \"on the schematic\". Each corner's column gives the single figure or the range over "
         "the row's conditions and mismatch samples.",
         "",
@@ -960,8 +961,8 @@ def build(root, signoff_root, model_folder, out, img):
               "", "Parts and stretch rows listed as open:", "",
               table(["Item", "Reason"], pending_parts) if pending_parts else "None.", ""]
     lines += ["## Stability and start-up", "", STABILITY, "", "## Drawn blocks", "",
-              "The comparator and the phase generator are also judged alone, on their extracted layouts, "
-              "in configurations of their own.", ""]
+              "The comparator, the phase generator and the power stage are also judged alone, on their "
+              "extracted layouts, in configurations of their own.", ""]
     for name, section in blocks.items():
         lines += [f"### {name}", "", *section, ""]
 
