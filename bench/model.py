@@ -235,14 +235,19 @@ def parameters(env, log, pulse_vins=PULSE_VINS):
     found = capacitors(env["netlist"])
     sizes = sorted({(width, length) for *_, width, length in found["mim"]})
     unit = mim_values(env, sizes, log)
-    netlist_source = "power_stage and divider in the run's netlist, MIM units valued at the corner (mim.sp)"
+    netlist_source = ("power_stage and divider in the run's netlist, MIM units valued at the corner (mim.sp) "
+                      "with any extracted coupling between the same nets")
 
     def mim_sum(cell, nodes):
         return sum(unit[(width, length)] for owner, a, b, width, length in found["mim"]
                    if owner == cell and {a, b} == set(nodes))
 
-    cout = mim_sum("power_stage", ("VOUT", "VSS"))
-    cfly = sum(mim_sum("power_stage", (top, bottom)) for top, bottom in FLYING_HALVES)
+    def plain_sum(nodes):
+        return sum(value for owner, a, b, value in found["plain"] if owner == "power_stage" and {a, b} == set(nodes))
+
+    # MIM units, and once the stage is drawn, the extracted coupling between the same two nets
+    cout = mim_sum("power_stage", ("VOUT", "VSS")) + plain_sum(("VOUT", "VSS"))
+    cfly = sum(mim_sum("power_stage", half) + plain_sum(half) for half in FLYING_HALVES)
     # Everything on a bottom plate but its own MIM units: the estimates on the sheet, or once the
     # stage is drawn, the extracted plate and wiring capacitance to every other net.
     flying = {node for half in FLYING_HALVES for node in half}
