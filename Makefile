@@ -8,7 +8,7 @@ CONFIG = signoff/hoist_pump.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS = comparator divider phase_gen power_stage precharge
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-LAYOUTS = comparator phase_gen
+LAYOUTS = comparator phase_gen power_stage
 GDS = $(LAYOUTS:%=build/layout/%.gds)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3

@@ -24,9 +24,6 @@ T {C1 and C2, 5 units of 2 pF each,
 bottom plates on b1 and b2} 100 -10 0 0 0.2 0.2 {}
 T {output capacitor,
 400 units of 2 pF} 1420 160 0 0 0.2 0.2 {}
-T {Bottom-plate and top-plate wire estimates until extraction, from the kit's
-Magic rules for met3 over field (12.37 aF/um2, 40.99 aF/um of edge):
-17.7 fF for each 31.83 um met3 plate, 0.09 pF for a half's five units.} 100 480 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -760 200 0 0 {name=p_SER lab=SER}
 C {devices/ipin.sym} -760 -300 0 0 {name=p_SERB lab=SERB}
 C {devices/ipin.sym} -760 280 0 0 {name=p_PAR_FIRST lab=PAR_FIRST}
@@ -87,11 +84,6 @@ N 20 240 60 240 {lab=VSS}
 N 60 240 60 440 {lab=VSS}
 N -60 240 -20 240 {lab=PAR21}
 C {devices/lab_pin.sym} -60 240 0 0 {name=l10 lab=PAR21}
-C {devices/capa.sym} 120 200 0 0 {name=Cbottom1 value=0.09p m=1}
-N 120 170 120 120 {lab=b1}
-N 120 230 120 440 {lab=VSS}
-C {devices/capa.sym} 300 -170 0 0 {name=Cwire_top1 value=10f m=1}
-C {devices/lab_pin.sym} 300 -140 0 0 {name=l11 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -120 0 0 {name=MS3A W=12 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 420 -150 420 -200 {lab=t1}
 N 340 -120 380 -120 {lab=PAR}
@@ -136,11 +128,6 @@ N 820 240 860 240 {lab=VSS}
 N 860 240 860 440 {lab=VSS}
 N 740 240 780 240 {lab=PAR_FIRST}
 C {devices/lab_pin.sym} 740 240 0 0 {name=l21 lab=PAR_FIRST}
-C {devices/capa.sym} 920 200 0 0 {name=Cbottom2 value=0.09p m=1}
-N 920 170 920 120 {lab=b2}
-N 920 230 920 440 {lab=VSS}
-C {devices/capa.sym} 1100 -170 0 0 {name=Cwire_top2 value=10f m=1}
-C {devices/lab_pin.sym} 1100 -140 0 0 {name=l22 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -120 0 0 {name=MS3B W=8 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 1220 -150 1220 -200 {lab=t2}
 N 1140 -120 1180 -120 {lab=PAR21}
