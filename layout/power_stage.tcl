@@ -7,21 +7,21 @@ box values 0 0 0 0
 
 # device sizes as in the schematic: model, total width, length, fingers
 set sizes {
-    MS1A  {pfet_g5v0d10v5 10 0.5 2}
-    MS1B  {pfet_g5v0d10v5 10 0.5 2}
-    MS2A  {nfet_g5v0d10v5 20 0.5 4}
-    MS2B  {nfet_g5v0d10v5 20 0.5 4}
+    MS1A  {pfet_g5v0d10v5 14 0.5 2}
+    MS1B  {pfet_g5v0d10v5 14 0.5 2}
+    MS2A  {nfet_g5v0d10v5 14 0.5 4}
+    MS2B  {nfet_g5v0d10v5 14 0.5 4}
     MS3A  {nfet_g5v0d10v5 12 0.5 2}
     MS3B  {nfet_g5v0d10v5 8 0.5 2}
     MS4A  {nfet_g5v0d10v5 17 0.5 2}
-    MS4B  {nfet_g5v0d10v5 34 0.5 4}
+    MS4B  {nfet_g5v0d10v5 26 0.5 4}
     MS5   {nfet_g5v0d10v5 12 0.5 2}
     MBPRE {nfet_g5v0d10v5 3 0.5 1}
-    MBUP  {pfet_g5v0d10v5 6 0.5 1}
+    MBUP  {pfet_g5v0d10v5 5 0.5 1}
     MBDN  {nfet_g5v0d10v5 3 0.5 1}
 }
 # capacitor plates in um, and the output array
-set cboot 20
+set cboot 17
 set unit 31.43
 set columns 20
 set rows 20

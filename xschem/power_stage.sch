@@ -97,7 +97,7 @@ N 420 -120 460 -120 {lab=VOUT}
 N 460 -120 460 -40 {lab=VOUT}
 N 420 -40 500 -40 {lab=VOUT}
 C {devices/lab_pin.sym} 500 -40 0 1 {name=l13 lab=VOUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 40 2 1 {name=MS2A W=14 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 40 2 1 {name=MS2A W=14 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 420 10 420 -40 {lab=VOUT}
 N 420 70 420 120 {lab=b1}
 N 340 40 380 40 {lab=s2gate}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1140 -120 0 0 {name=l23 lab=PAR21}
 N 1220 -90 1220 -40 {lab=VOUT}
 N 1220 -120 1260 -120 {lab=VSS}
 C {devices/lab_pin.sym} 1260 -120 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 40 2 1 {name=MS2B W=14 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 40 2 1 {name=MS2B W=14 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 1220 10 1220 -40 {lab=VOUT}
 N 1220 70 1220 120 {lab=b2}
 N 1140 40 1180 40 {lab=s2gate}
