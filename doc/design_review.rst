@@ -107,18 +107,18 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 19
      - The flying capacitor's bottom-plate estimate was 2 pF, ten times what the kit's met3 figures (12.37 aF/um2, 40.99 aF/um) give for the ten units. It cost about 14 uW at 3.3 V and 100 uA, so the efficiency rows, the model's bottom-plate term and the loss breakdown in the notes all rested on it.
      - medium
-     - The sheets carry the kit's figure with its calculation beside it (0.18 pF for CFLY, 24 fF on the divider's output), until the power stage is drawn and extracted.
-     - Rows efficiency and efficiency_stretch; the model's bottom_plate_f, read from the run's netlist; row model_ripple_agreement.
+     - The sheets carried the kit's figure with its calculation beside it (0.18 pF for CFLY, 24 fF on the divider's output) until the power stage was drawn. The stage is now simulated from its extraction, in which b1 and b2 carry about 0.1 pF each to other nets.
+     - Rows efficiency and efficiency_stretch; the model's bottom_plate_f, read from the run's extracted netlist; row model_ripple_agreement.
    * - 20
      - In the planned 3:2 mode at 3.0 V each half holds 1.8 V after a series phase. With S3a and S5 closed before S4b, b2 is driven towards -2.4 V, and with S4b and S5 before S3a, t1 goes to 3.6 V, above the n-well of S1a.
      - high
      - The plan closes S4b first, then S5 and S3a together, opens them in reverse, and makes S4b much the strongest of the three.
-     - Not built. The 3:2 mode stands in ``signoff/pending`` as a part not built, and its plate rows (b1 and b2 at least -0.25 V, t1 at most VIN + 0.25 V) come with it.
+     - The split stage holds b1 at -0.148 V, b2 at -0.191 V and t1 0.110 V above VIN at 3.0 V and ff_hot, and b2 at -0.217 V at 3.6 V, on the 3:2 pulse bench with the gate order made in the bench (design runs in ``runs/ratio_3to2.md``). The plate rows come with the mode's control, which ``signoff/pending`` lists.
    * - 21
      - A p-well held at VOUT cannot serve S2a and S2b, because b1 and b2 fall to 0.6 V and 0 V in the 3:2 parallel phase. A PMOS to VOUT gets about 1.16 V of gate drive against its body, and a gate boosted to 2 VIN puts 6.0 V on the oxide at 3.6 V. The settled capacity at 2.5 V is 456 uA, not 500.
      - high
      - The plan bootstraps S2a and S2b on their own sources, puts S3a in a p-well on VOUT, and targets 250 uA of capacity at 2.5 V, ss_cold.
-     - Not built. The pulse bench in 3:2 at 2.5 V, ss_cold comes with the split power stage, which ``signoff/pending`` lists.
+     - Built in the split stage: S2a and S2b on a shared gate boost, S3a in a p-well on VOUT inside a deep n-well. The 3:2 pulse bench gives 336 uA at 2.5 V and ss_cold (design run in ``runs/ratio_3to2.md``). The capacity row comes with the mode's control.
    * - 22
      - A change from 2:1 to 3:2 while PAR is high lets PAR21 fall as PAR32 rises from the same edge, and for that overlap S3b, S5 and S4a join VOUT to VSS with no capacitor in the path.
      - medium

@@ -1,14 +1,14 @@
 # hoist-pump
 
-hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200 uA from a 3.0 to 3.6 V battery. It is a 2:1 series-parallel switched-capacitor converter with a 20 pF flying capacitor and an 800 pF output capacitor. A clocked double-tail comparator compares a tap of a 3 MOhm divider on the output with the 0.8 V reference, and at each rising clock edge where the tap is low the stage makes one charge-transfer pulse (pulse-frequency modulation). A current-limited precharge path brings an empty output up on wake, and a small synthesised sequencer steps the macro between power-down, wake and run. The comparator's intermediate stage keeps the latch's kickback off the high-impedance divider. A guard in the phase generator's VIN domain holds the precharge switch and the series switches off while the control rail is absent, so the battery and the control rail may come up and go down in either order. The comparator and the phase generator are laid out in Magic and simulated from their extracted layouts.
+hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200 uA from a 3.0 to 3.6 V battery. It is a 2:1 series-parallel switched-capacitor converter with a 20 pF flying capacitor and an 800 pF output capacitor. The flying capacitor is drawn as two 10 pF halves, each with its own switches, beside the fifth switch and the gate boost that the 3:2 ratio will need, so that the ratio can be added without a new floorplan. A clocked double-tail comparator compares a tap of a 3 MOhm divider on the output with the 0.8 V reference, and at each rising clock edge where the tap is low the stage makes one charge-transfer pulse (pulse-frequency modulation). A current-limited precharge path brings an empty output up on wake, and a small synthesised sequencer steps the macro between power-down, wake and run. The comparator's intermediate stage keeps the latch's kickback off the high-impedance divider. A guard in the phase generator's VIN domain holds the precharge switch and the series switches off while the control rail is absent, so the battery and the control rail may come up and go down in either order. The comparator, the phase generator and the power stage are laid out in Magic and simulated from their extracted layouts.
 
 ```
  VIN 3.0-3.6 V ─────┬──────────────────────┬───────────────────────────┐
                     │                      │                           │
               ┌─────┴─────┐   SER SERB  ┌──┴────────────┐           ┌──┴───────┐
               │power_stage│◄────PAR─────┤  phase_gen    │   PREH    │precharge │
-              │ S1..S4    │             │ latches, SR,  ├──────────►│ PMOS + R │
-              │ CFLY COUT │             │ interlock,    │           └──┬───────┘
+              │ S1a..S5   │             │ latches, SR,  ├──────────►│ PMOS + R │
+              │ C1 C2 COUT│             │ interlock,    │           └──┬───────┘
               └─────┬─────┘             │ level shifters│              │
                     │                   └─┬──▲───▲──┬───┘              │
  VOUT 1.2 V ◄───────┴───────────┬─────────│──│───│──│──────────────────┘
@@ -71,9 +71,9 @@ Three changes since the CI run of commit 707e640 move these figures. A guard in 
 
 Two stretch rows are missed and gate nothing, and they stand in `signoff/pending` with their figures and the attempts made on them. The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The 3:2 mode that the specification names as later work is not built, and stands in `signoff/pending` as a part. The CPU time of every tool that the run started, faults' reruns included, is in `runs/cpu.csv`, with the 140.8 core-minutes that `.ci/run` printed for itself, and the model's speed against the transistors in `runs/model_speed.md`. Every figure of every block's shortest bench at the four crossings of the specification's ranges is in `runs/crossings.md` (schematic at commit 8c2878e, all rows met, before the divider's trim and the changes above), and the check that the drawn sheets match the earlier netlists is in `runs/schematic_redraw.md`.
 
-| Comparator | Phase generator |
-|---|---|
-| ![comparator layout](doc/img/comparator.png) | ![phase generator layout](doc/img/phase_gen.png) |
+| Comparator | Phase generator | Power stage |
+|---|---|---|
+| ![comparator layout](doc/img/comparator.png) | ![phase generator layout](doc/img/phase_gen.png) | ![power stage layout](doc/img/power_stage.png) |
 
 The pictures are written by `make layout` (`hoist_pump/layout_png.py`) from the layouts of the same commit.
 
@@ -83,7 +83,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus, the SK
 
 ```
 make sim        # builds the netlists and layouts and runs the whole macro at tt (regulate bench)
-make layout     # draws the comparator and phase generator, DRC, LVS and extraction, and their pictures
+make layout     # draws the comparator, phase generator and power stage, DRC, LVS and extraction, and their pictures
 make model      # block benches at one corner, then the model's load step, 1 ms ripple record and sweep
 make datasheet  # doc/datasheet.md and its plots from the last make signoff and make model
 make crossings  # every block's shortest bench at the crossings of the ranges (make -j4; outside CI)
@@ -95,7 +95,7 @@ make test       # pytest, the pending list, signoff run on every configuration, 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics (comparator, divider, phase_gen with its level shifter, power_stage, precharge) |
-| `layout/` | Magic scripts of the comparator and the phase generator |
+| `layout/` | Magic scripts of the comparator, the phase generator and the power stage |
 | `spice/` | the hand-written top level |
 | `rtl/` | the sequencer, its synthesis to kit cells, its testbench and reset test in Icarus, and its OpenROAD flow script |
 | `bench/` | ngspice decks, one for each figure, and the model's command bench (`bench/model.py`) |
@@ -103,4 +103,4 @@ make test       # pytest, the pending list, signoff run on every configuration, 
 | `tests/` | pytest cases on synthetic waveforms, and the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, design review, design notes and the plots |
-| `runs/` | recorded CPU times, the model's speed, the crossings, the schematic redraw and sweeps too long for CI |
+| `runs/` | recorded CPU times, the model's speed, the crossings, the schematic redraw, the 3:2 sizing of the power stage (`runs/ratio_3to2.md`) and sweeps too long for CI |

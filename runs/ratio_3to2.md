@@ -1,6 +1,6 @@
 # Power stage sizing for 3:2
 
-The 3:2 switches were sized on the pulse bench in 3:2 (`bench/pulse_3to2.sp`), with the 2:1 pulse bench run before and after, through `signoff sim runs/ratio_3to2.toml BENCH --corner NAME`, schematic power stage with the drawn phase generator and comparator, one ngspice thread a run. The 3:2 corners are the locked ones at the mode's input voltages (tt 2.7 V, ss_cold 2.5 V, ff_hot 3.0 V, and ff_hot_high, which is ff_hot at 3.6 V). The 2:1 runs take their input with `--at vin`. CPU is user plus system time of the whole `signoff sim` command.
+The 3:2 switches were sized on the pulse bench in 3:2 (`bench/pulse_3to2.sp`), with the 2:1 pulse bench run before and after, through `signoff sim runs/ratio_3to2.toml BENCH --corner NAME`, with the power stage on its schematic (with the bottom-plate and top-plate estimates that it carried before it was drawn, at commits 7c4c08c and ce3f501) and the drawn phase generator and comparator, one ngspice thread a run. The configuration now simulates the drawn power stage from its extraction, so a run of it today does not repeat these figures exactly. The 3:2 corners are the locked ones at the mode's input voltages (tt 2.7 V, ss_cold 2.5 V, ff_hot 3.0 V, and ff_hot_high, which is ff_hot at 3.6 V). The 2:1 runs take their input with `--at vin`. CPU is user plus system time of the whole `signoff sim` command.
 
 In the bench, S4b's gate is PAR or a delayed PAR and the S3a and S5 gate is PAR and a delayed PAR, from thick-oxide gates on the drive rail. The delayed copy rises through a long-channel pull-down and falls quickly, so S3a and S5 close 1.0 to 1.6 ns after S4b and open 0.2 to 0.3 ns before it, while S4b still opens 2.7 ns or more ahead of the next SER.
 
