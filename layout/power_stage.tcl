@@ -1,4 +1,4 @@
-# Power stage: the two flying halves and their switches in a strip under VIN, the output array below
+# Power stage: the switches in a cluster at the gate inputs, the two flying halves stacked beside it, the output array below
 
 drc off
 snap internal
@@ -55,8 +55,8 @@ proc top_plate {side x y} {
         [expr {$x + $side / 2.0 - 0.925}] [expr {$y + $side / 2.0 - 0.195}]]
 }
 
-# floorplan: output array from the bottom edge, then the VOUT bus, the switch row,
-# the gate channel, the flying capacitors and the input switches under VIN
+# floorplan: output array from the bottom edge, then the VOUT bus and above it the switch
+# cluster at the left edge, with C2 in the lower row and C1 in the upper row to its right
 set half_x [expr {$unit / 2.0 + 0.93}]
 set half_y [expr {$unit / 2.0 + 0.2}]
 set pitch_x [expr {2 * $half_x}]
@@ -65,47 +65,55 @@ set right [expr {$columns * $pitch_x}]
 set array_top [expr {($rows - 1) * $pitch_y + 2 * $half_y}]
 set bus_bottom [expr {$array_top + 1.6}]
 set bus_top [expr {$bus_bottom + 8}]
-set switch_top [expr {$bus_top + 20}]
-set bar_bottom [expr {$switch_top + 7}]
-set bar_top [expr {$bar_bottom + 3.6}]
-set row_y [expr {$bar_top + 16.4}]
-set plate_bottom [expr {$row_y - $half_y}]
-set plate_top [expr {$row_y + $half_y}]
-set upper_bar [expr {$row_y + 16.4}]
-set input_line [expr {$row_y + 21.5}]
-set input_bottom [expr {$row_y + 23}]
-set vin_bottom [expr {$row_y + 36}]
+set line_pitch 2.5
+set switch_bottom [expr {$bus_top + 7 * $line_pitch}]
+set cluster 95.0
+set lower_bar [expr {$bus_top + 1.5}]
+set row_low [expr {$lower_bar + 3.6 + 16.4}]
+set row_high [expr {$row_low + $pitch_y + 7}]
+set upper_bar [expr {$row_high + 16.4}]
+set input_line [expr {$row_high - 12}]
+set input_bottom [expr {$row_high - 10.5}]
+set vin_bottom [expr {$upper_bar + 6.2}]
 set top [expr {$vin_bottom + 6}]
 
-# gate channel, lowest line first
+# links from the cluster into each row's first unit
+set b2_link [list [expr {$row_low + 3.5}] [expr {$row_low + 7.5}]]
+set t2_link [list [expr {$row_low + 5.5}] [expr {$row_low + 9.5}]]
+set b1_link [list [expr {$row_high - 15.5}] [expr {$row_high - 13.5}]]
+set t1_link [list [expr {$row_high + 9}] [expr {$row_high + 13}]]
+
+# Gate channel under the switches, lowest line first. The lines that run furthest are lowest,
+# so that a riser crosses few others, and s2gate, which swings furthest, sits between the
+# short SERB line and the PAR line, which ends early.
 set line [dict create]
-foreach net {PAR32 PAR_FIRST PAR21 PAR SERB s2gate} index {1 2 3 4 5 6} {
-    dict set line $net [expr {$switch_top + $index}]
+foreach net {PAR_FIRST PAR21 PAR32 PAR s2gate SERB} index {1 2 3 4 5 6} {
+    dict set line $net [expr {$bus_top + $index * $line_pitch}]
 }
 
-# flying halves: first unit's centre; each half is a row of five units
-set halves {
-    {1 55.0}
-    {2 255.0}
-}
+# flying halves: row centre of each, five units from the cluster edge
+set halves [list \
+    [list 1 $row_high] \
+    [list 2 $row_low]]
 
 # Switches: name, x, row, the net on the upper strap with the stripes it takes (outer or
 # inner) and the layer it reaches, the same for the lower strap, where the body ties (to the
 # upper or lower strap, or apart to VSS on the ring's lower side), and which gate contacts
-# are joined and on which side the gate leaves the ring.
+# are joined and on which side the gate leaves the ring. Devices on b1 and t1 sit left of
+# those on b2 and t2, so that no link into the rows crosses another on its layer.
 set devices {
-    {MBPRE 5.0 switch boot outer m4 VOUT m4 ring top left}
-    {MBUP 13.0 switch boot outer m4 s2gate m3 upper top left}
-    {MBDN 21.0 switch s2gate inner m3 VSS m3 lower top left}
-    {MS3A 50.0 switch t1 inner m4 VOUT m4 lower top left}
-    {MS2A 100.0 switch b1 inner m3 VOUT m4 ring top left}
-    {MS4A 145.0 switch b1 inner m3 VSS m3 lower top left}
-    {MS5 221.0 switch b1 inner m3 t2 m4 ring top right}
-    {MS3B 267.0 switch t2 inner m4 VOUT m4 ring top left}
-    {MS2B 310.0 switch b2 inner m3 VOUT m4 ring top left}
-    {MS4B 355.0 switch b2 inner m3 VSS m3 lower top left}
-    {MS1A 121.58 input VIN outer m3 t1 m4 upper bottom right}
-    {MS1B 321.58 input VIN outer m3 t2 m4 upper bottom right}
+    {MBPRE 5.0 switch boot outer m4 VOUT m4 ring bottom left}
+    {MBUP 13.0 switch boot outer m4 s2gate m3 upper bottom left}
+    {MBDN 21.0 switch s2gate inner m3 VSS m3 lower bottom right}
+    {MS2A 30.0 switch b1 inner m3 VOUT m4 ring bottom left}
+    {MS4A 39.0 switch b1 inner m3 VSS m3 lower bottom left}
+    {MS3A 51.0 switch t1 inner m4 VOUT m4 lower bottom left}
+    {MS5 62.0 switch b1 inner m3 t2 m4 ring bottom left}
+    {MS2B 71.0 switch b2 inner m3 VOUT m4 ring bottom left}
+    {MS3B 80.0 switch t2 inner m4 VOUT m4 ring bottom left}
+    {MS4B 89.0 switch b2 inner m3 VSS m3 lower bottom left}
+    {MS1A 51.0 input VIN outer m3 t1 m4 upper bottom left}
+    {MS1B 66.0 input VIN outer m3 t2 m4 upper bottom left}
 }
 
 # Each strap is a second-metal band over half the finger length, with vias on its own stripes
@@ -151,7 +159,7 @@ proc ring_tie {name side} {
 }
 
 proc device {name x row upper stripes upper_layer lower lower_layer body pads side} {
-    global sizes dev switch_top input_bottom
+    global sizes dev switch_bottom input_bottom
     lassign [dict get $sizes $name] model total l nf
     set w [expr {double($total) / $nf}]
     set dev($name,x) $x
@@ -170,7 +178,7 @@ proc device {name x row upper stripes upper_layer lower lower_layer body pads si
         set gate_gap 0.275
     }
     if {$row eq "switch"} {
-        set y [expr {$switch_top - $dev($name,hy)}]
+        set y [expr {$switch_bottom + $dev($name,hy)}]
     } else {
         set y [expr {$input_bottom + $dev($name,hy)}]
     }
@@ -234,27 +242,36 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 rect metal3 0 0 $right $array_top
 
-# flying halves: bottom plates joined in one metal3 plate, top plates by bars above and below
+# Flying halves: bottom plates joined in one metal3 plate, top plates by one bar on the row's
+# outer side. The cluster feeds each row from the left through its first unit.
 foreach half $halves {
-    lassign $half index x0
+    lassign $half index y
+    set x0 [expr {$cluster + $half_x}]
+    set x2 [expr {$cluster + 5 * $pitch_x}]
     for {set k 0} {$k < 5} {incr k} {
         set x [expr {$x0 + $k * $pitch_x}]
-        place C${index}_$k $cell $x $row_y
-        lassign [top_plate $unit $x $row_y] x1 y1 x2 y2
-        rect metal4 $x1 $bar_top $x2 $y1
-        rect metal4 $x1 $y2 $x2 $upper_bar
+        place C${index}_$k $cell $x $y
+        lassign [top_plate $unit $x $y] px1 py1 px2 py2
+        if {$index == 1} {
+            rect metal4 $px1 $py2 $px2 $upper_bar
+        } else {
+            rect metal4 $px1 [expr {$lower_bar + 3.6}] $px2 $py1
+        }
     }
-    set plate($index) [list [expr {$x0 - $half_x}] [expr {$x0 + 4 * $pitch_x + $half_x}]]
-    lassign $plate($index) x1 x2
-    rect metal3 $x1 $plate_bottom $x2 $plate_top
-    rect metal4 $x1 $bar_bottom $x2 $bar_top
-    rect metal4 $x1 $upper_bar $x2 [expr {$upper_bar + 3.6}]
+    rect metal3 $cluster [expr {$y - $half_y}] $x2 [expr {$y + $half_y}]
+    if {$index == 1} {
+        rect metal4 $cluster $upper_bar $x2 [expr {$upper_bar + 3.6}]
+    } else {
+        rect metal4 $cluster $lower_bar $x2 [expr {$lower_bar + 3.6}]
+    }
+    set plate($index) [list $cluster $x2]
 }
 
-# gate boost capacitor, bottom plate on SER
-set boost_x 13.0
-place CBOOT [capacitor $cboot] $boost_x $row_y
-set boot_plate [top_plate $cboot $boost_x $row_y]
+# gate boost capacitor above the boost devices, bottom plate on SER
+set boost_x 10.0
+set boost_y [expr {$row_low + 13.5}]
+place CBOOT [capacitor $cboot] $boost_x $boost_y
+set boot_plate [top_plate $cboot $boost_x $boost_y]
 
 foreach entry $devices {
     device {*}$entry
@@ -277,72 +294,79 @@ proc bounds {name part} {
     global dev
     return $dev($name,$part)
 }
-lassign [bounds MS5 upper] s5_x1 s5_y1 s5_x2 s5_y2
+# VIN reaches the deep n-well ring in a metal4 lane left of S3a, above the b1 link in metal3
+set vin_x [expr {$dnwell_tap - 3}]
+set s3a_y $dev(MS3A,y)
+set serb_x [lindex [bounds MBDN gate] 0]
+lassign $b1_link b1_bottom b1_top
+lassign $b2_link b2_bottom b2_top
+lassign $t1_link t1_bottom t1_top
+lassign $t2_link t2_bottom t2_top
 set wires [subst {
     VOUT rect metal4 0 $bus_bottom $right $bus_top
     VOUT rect metal5 0 $bus_bottom $right $bus_top
     VOUT reach metal4 MBPRE lower $bus_top 2 2
+    VOUT reach metal4 MS2A lower $bus_top
     VOUT reach metal4 MS3A lower $bus_top 2 2
-    VOUT reach metal4 MS2A lower $bus_top 2 2
-    VOUT reach metal4 MS3B lower $bus_top 2 2
-    VOUT reach metal4 MS2B lower $bus_top 2 2
+    VOUT reach metal4 MS3B lower $bus_top
+    VOUT reach metal4 MS2B lower $bus_top
 
-    VSS reach metal3 MBPRE ring $array_top 2 2
-    VSS reach metal3 MBDN lower $array_top 2 2
-    VSS reach metal3 MS2A ring $array_top 2 2
-    VSS reach metal3 MS4A lower $array_top 2 2
-    VSS reach metal3 MS5 ring $array_top 2 2
-    VSS reach metal3 MS3B ring $array_top 2 2
-    VSS reach metal3 MS2B ring $array_top 2 2
-    VSS reach metal3 MS4B lower $array_top 2 2
+    VSS reach metal3 MBPRE ring $array_top
+    VSS reach metal3 MBDN lower $array_top
+    VSS reach metal3 MS2A ring $array_top
+    VSS reach metal3 MS4A lower $array_top
+    VSS reach metal3 MS5 ring $array_top
+    VSS reach metal3 MS3B ring $array_top
+    VSS reach metal3 MS2B ring $array_top
+    VSS reach metal3 MS4B lower $array_top
 
-    b1 reach metal3 MS2A upper $plate_bottom 0 3
-    b1 reach metal3 MS4A upper $plate_bottom 0 3
-    b1 rect metal3 $s5_x1 $s5_y1 $s5_x2 [expr {$bar_bottom + 2.0}]
-    b1 rect metal3 [expr {[lindex $plate(1) 1] - 4}] [expr {$bar_bottom}] $s5_x2 [expr {$bar_bottom + 2.0}]
-    b1 rect metal3 [expr {[lindex $plate(1) 1] - 4}] [expr {$bar_bottom}] [lindex $plate(1) 1] $plate_bottom
-    b2 reach metal3 MS2B upper $plate_bottom 0 3
-    b2 reach metal3 MS4B upper $plate_bottom 0 3
+    b1 reach metal3 MS2A upper $b1_top
+    b1 reach metal3 MS4A upper $b1_top
+    b1 reach metal3 MS5 upper $b1_top
+    b1 rect metal3 [lindex [bounds MS2A upper] 0] $b1_bottom [expr {$cluster + 1}] $b1_top
+    b2 reach metal3 MS2B upper $b2_top
+    b2 reach metal3 MS4B upper $b2_top
+    b2 rect metal3 [lindex [bounds MS2B upper] 0] $b2_bottom [expr {$cluster + 1}] $b2_top
 
-    t1 reach metal4 MS3A upper $bar_bottom 1.5 1.5
-    t1 reach metal4 MS1A lower [expr {$upper_bar + 3.6}] 1.5 1.5
-    t2 reach metal4 MS3B upper $bar_bottom 1.5 1.5
-    t2 rect metal4 [expr {$s5_x1 - 1}] $bar_bottom [lindex $plate(2) 0] $bar_top
-    t2 reach metal4 MS5 lower $bar_bottom 1.5 1.5
-    t2 reach metal4 MS1B lower [expr {$upper_bar + 3.6}] 1.5 1.5
+    t1 reach metal4 MS3A upper [expr {$input_bottom + 2}] 1.5 1.5
+    t1 reach metal4 MS1A lower $t1_top 1.5 1.5
+    t1 rect metal4 [expr {[lindex [bounds MS1A lower] 0] - 1.5}] $t1_bottom [expr {$cluster + 3}] $t1_top
+    t2 reach metal4 MS3B upper $t2_top 1.5 1.5
+    t2 reach metal4 MS5 lower $t2_top
+    t2 reach metal4 MS1B lower $t2_bottom
+    t2 rect metal4 [lindex [bounds MS5 lower] 0] $t2_bottom [expr {$cluster + 3}] $t2_top
 
-    VIN rect metal3 30 $vin_bottom [lindex $plate(2) 1] $top
+    VIN rect metal3 [expr {$vin_x - 1}] $vin_bottom [lindex $plate(1) 1] $top
     VIN reach metal3 MS1A upper $top 1.5 1.5
     VIN reach metal3 MS1B upper $top 1.5 1.5
-    VIN rect metal3 31 [expr {$dev(MS3A,y) - 0.45}] 34 $top
-    VIN rect metal2 31 [expr {$dev(MS3A,y) - 0.45}] [expr {$dnwell_tap + 0.3}] [expr {$dev(MS3A,y) + 0.45}]
-    VIN rect via2 31.3 [expr {$dev(MS3A,y) - 0.3}] 33.7 [expr {$dev(MS3A,y) + 0.3}]
-    VIN rect metal1 [expr {$dnwell_tap - 0.16}] [expr {$dev(MS3A,y) - 2}] [expr {$dnwell_tap + 0.16}] [expr {$dev(MS3A,y) + 2}]
-    VIN rect mcon [expr {$dnwell_tap - 0.085}] [expr {$dev(MS3A,y) - 1.9}] [expr {$dnwell_tap + 0.085}] [expr {$dev(MS3A,y) + 1.9}]
-    VIN rect via1 [expr {$dnwell_tap - 0.13}] [expr {$dev(MS3A,y) - 0.35}] [expr {$dnwell_tap + 0.13}] [expr {$dev(MS3A,y) + 0.35}]
+    VIN rect metal4 [expr {$vin_x - 1}] [expr {$s3a_y - 0.8}] [expr {$vin_x + 1}] $top
+    VIN rect via3 [expr {$vin_x - 0.9}] [expr {$vin_bottom + 0.1}] [expr {$vin_x + 0.9}] [expr {$top - 0.1}]
+    VIN rect metal3 [expr {$vin_x - 1}] [expr {$s3a_y - 0.8}] [expr {$vin_x + 1}] [expr {$s3a_y + 0.8}]
+    VIN rect via3 [expr {$vin_x - 0.9}] [expr {$s3a_y - 0.7}] [expr {$vin_x + 0.9}] [expr {$s3a_y + 0.7}]
+    VIN rect metal2 [expr {$vin_x - 1}] [expr {$s3a_y - 0.45}] [expr {$dnwell_tap + 0.3}] [expr {$s3a_y + 0.45}]
+    VIN rect via2 [expr {$vin_x - 0.7}] [expr {$s3a_y - 0.3}] [expr {$vin_x + 0.7}] [expr {$s3a_y + 0.3}]
+    VIN rect metal1 [expr {$dnwell_tap - 0.16}] [expr {$s3a_y - 2}] [expr {$dnwell_tap + 0.16}] [expr {$s3a_y + 2}]
+    VIN rect mcon [expr {$dnwell_tap - 0.085}] [expr {$s3a_y - 1.9}] [expr {$dnwell_tap + 0.085}] [expr {$s3a_y + 1.9}]
+    VIN rect via1 [expr {$dnwell_tap - 0.13}] [expr {$s3a_y - 0.35}] [expr {$dnwell_tap + 0.13}] [expr {$s3a_y + 0.35}]
 
-    SER rect metal3 0 [expr {$row_y - 2}] [expr {$boost_x - $cboot / 2.0 - 0.93}] [expr {$row_y + 2}]
+    SER rect metal3 0 [expr {$boost_y - 2}] [expr {$boost_x - $cboot / 2.0 - 0.93}] [expr {$boost_y + 2}]
 
     boot rect metal4 4.1 [lindex [bounds MBPRE upper] 1] 14.0 [lindex $boot_plate 1]
 
-    SERB line 0 28.2
+    SERB line 0 [expr {$serb_x + 0.2}]
     SERB gate MBPRE
     SERB gate MBUP
     SERB gate MBDN
-    SERB rect metal3 27.8 [expr {[dict get $line SERB] - 0.2}] 28.2 [expr {$input_line + 0.2}]
-    SERB rect via2 27.86 [expr {[dict get $line SERB] - 0.14}] 28.14 [expr {[dict get $line SERB] + 0.14}]
-    SERB rect via2 27.86 [expr {$input_line - 0.14}] 28.14 [expr {$input_line + 0.14}]
-    SERB rect metal2 27.8 [expr {$input_line - 0.2}] [expr {[lindex [bounds MS1B gate] 0] + 0.185}] [expr {$input_line + 0.2}]
+    SERB rect metal3 [expr {$serb_x - 0.2}] [expr {[dict get $line SERB] - 0.2}] [expr {$serb_x + 0.2}] [expr {$input_line + 0.2}]
+    SERB rect via2 [expr {$serb_x - 0.14}] [expr {$input_line - 0.14}] [expr {$serb_x + 0.14}] [expr {$input_line + 0.14}]
+    SERB rect metal2 [expr {$serb_x - 0.2}] [expr {$input_line - 0.2}] [expr {[lindex [bounds MS1B gate] 0] + 0.185}] [expr {$input_line + 0.2}]
     SERB rect metal2 [expr {[lindex [bounds MS1A gate] 0] - 0.185}] $input_line [expr {[lindex [bounds MS1A gate] 0] + 0.185}] [lindex [bounds MS1A gate] 1]
     SERB rect metal2 [expr {[lindex [bounds MS1B gate] 0] - 0.185}] $input_line [expr {[lindex [bounds MS1B gate] 0] + 0.185}] [lindex [bounds MS1B gate] 1]
 
-    s2gate line [expr {[lindex [bounds MBUP lower] 2] + 0.7}] [expr {[lindex [bounds MS2B gate] 0] + 0.2}]
-    s2gate rect metal2 [lindex [bounds MBUP lower] 2] [lindex [bounds MBUP lower] 1] [expr {[lindex [bounds MBUP lower] 2] + 1.1}] [lindex [bounds MBUP lower] 3]
-    s2gate rect metal3 [expr {[lindex [bounds MBUP lower] 2] + 0.7}] [lindex [bounds MBUP lower] 1] [expr {[lindex [bounds MBUP lower] 2] + 1.1}] [expr {[dict get $line s2gate] + 0.25}]
-    s2gate rect via2 [expr {[lindex [bounds MBUP lower] 2] + 0.76}] [expr {[lindex [bounds MBUP lower] 1] + 0.06}] [expr {[lindex [bounds MBUP lower] 2] + 1.04}] [expr {[lindex [bounds MBUP lower] 3] - 0.06}]
-    s2gate rect via2 [expr {[lindex [bounds MBUP lower] 2] + 0.76}] [expr {[dict get $line s2gate] - 0.14}] [expr {[lindex [bounds MBUP lower] 2] + 1.04}] [expr {[dict get $line s2gate] + 0.14}]
-    s2gate reach metal3 MBDN upper [expr {[dict get $line s2gate] + 0.2}]
-    s2gate rect via2 [expr {$dev(MBDN,x) - 0.14}] [expr {[dict get $line s2gate] - 0.14}] [expr {$dev(MBDN,x) + 0.14}] [expr {[dict get $line s2gate] + 0.14}]
+    s2gate line [lindex [bounds MBUP lower] 0] [expr {[lindex [bounds MS2B gate] 0] + 0.2}]
+    s2gate reach metal3 MBUP lower [expr {[dict get $line s2gate] - 0.2}]
+    s2gate rect via2 [expr {$dev(MBUP,x) - 0.14}] [expr {[dict get $line s2gate] - 0.14}] [expr {$dev(MBUP,x) + 0.14}] [expr {[dict get $line s2gate] + 0.14}]
+    s2gate rect metal3 [lindex [bounds MBUP lower] 2] [lindex [bounds MBDN upper] 1] [lindex [bounds MBDN upper] 0] [lindex [bounds MBUP lower] 3]
     s2gate gate MS2A
     s2gate gate MS2B
 
@@ -377,7 +401,7 @@ foreach entry [split $wires "\n"] {
         gate {
             lassign $dev([lindex $args 0],gate) gx gy
             set ly [dict get $line $net]
-            rect metal3 [expr {$gx - 0.17}] $gy [expr {$gx + 0.17}] [expr {$ly + 0.17}]
+            rect metal3 [expr {$gx - 0.17}] [expr {min($gy, $ly - 0.17)}] [expr {$gx + 0.17}] [expr {max($gy, $ly + 0.17)}]
             rect via2 [expr {$gx - 0.14}] [expr {$ly - 0.14}] [expr {$gx + 0.14}] [expr {$ly + 0.14}]
         }
         line {
@@ -401,7 +425,7 @@ proc pin {name index layer x1 y1 x2 y2} {
         port make $index
     }
 }
-pin SER 1 metal3 0 [expr {$row_y - 0.5}] 0.5 [expr {$row_y + 0.5}]
+pin SER 1 metal3 0 [expr {$boost_y - 0.5}] 0.5 [expr {$boost_y + 0.5}]
 pin SERB 2 metal2 0 [expr {[dict get $line SERB] - 0.2}] 0.5 [expr {[dict get $line SERB] + 0.2}]
 pin PAR_FIRST 3 metal2 0 [expr {[dict get $line PAR_FIRST] - 0.2}] 0.5 [expr {[dict get $line PAR_FIRST] + 0.2}]
 pin PAR 4 metal2 0 [expr {[dict get $line PAR] - 0.2}] 0.5 [expr {[dict get $line PAR] + 0.2}]
@@ -411,11 +435,11 @@ pin VIN 7 metal3 200 [expr {$top - 0.5}] 201 $top
 pin VOUT 8 metal4 [expr {$right - 0.5}] [expr {$bus_bottom + 1}] $right [expr {$bus_top - 1}]
 pin VSS 9 metal3 300 0 301 0.5
 lassign $plate(1) x1 x2
-pin t1 0 metal4 $x1 $bar_bottom [expr {$x1 + 1}] $bar_top
-pin b1 0 metal3 [lindex [bounds MS4A upper] 0] [expr {$plate_bottom - 2}] [lindex [bounds MS4A upper] 2] [expr {$plate_bottom - 1}]
+pin t1 0 metal4 [expr {$x2 - 1}] $upper_bar $x2 [expr {$upper_bar + 3.6}]
+pin b1 0 metal3 [expr {$cluster - 2}] $b1_bottom [expr {$cluster - 1}] $b1_top
 lassign $plate(2) x1 x2
-pin t2 0 metal4 [expr {$x2 - 1}] $bar_bottom $x2 $bar_top
-pin b2 0 metal3 [lindex [bounds MS4B upper] 0] [expr {$plate_bottom - 2}] [lindex [bounds MS4B upper] 2] [expr {$plate_bottom - 1}]
+pin t2 0 metal4 [expr {$x2 - 1}] $lower_bar $x2 [expr {$lower_bar + 3.6}]
+pin b2 0 metal3 [expr {$cluster - 2}] $b2_bottom [expr {$cluster - 1}] $b2_top
 pin boot 0 metal4 4.1 [expr {[lindex $boot_plate 1] - 2}] 5.1 [expr {[lindex $boot_plate 1] - 1}]
 pin s2gate 0 metal2 [expr {$dev(MS2A,x) + 3}] [expr {[dict get $line s2gate] - 0.2}] [expr {$dev(MS2A,x) + 4}] [expr {[dict get $line s2gate] + 0.2}]
 
