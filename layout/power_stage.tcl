@@ -390,13 +390,14 @@ foreach entry [split $wires "\n"] {
             rect {*}$args
         }
         reach {
-            lassign $args layer name part y left right
+            # named apart from the block's own extent, $right, because this loop runs at global scope
+            lassign $args layer name part y widen_left widen_right
             lassign $dev($name,$part) x1 y1 x2 y2
-            if {$left eq ""} {
-                set left 0
-                set right 0
+            if {$widen_left eq ""} {
+                set widen_left 0
+                set widen_right 0
             }
-            rect $layer [expr {$x1 - $left}] [expr {min($y1, $y)}] [expr {$x2 + $right}] [expr {max($y2, $y)}]
+            rect $layer [expr {$x1 - $widen_left}] [expr {min($y1, $y)}] [expr {$x2 + $widen_right}] [expr {max($y2, $y)}]
         }
         gate {
             lassign $dev([lindex $args 0],gate) gx gy
