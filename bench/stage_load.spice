@@ -7,7 +7,7 @@
 xs1a t1 serb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xs2a b1 s2gate VOUT 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=14 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 xs3a t1 par VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xs4a b1 par 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=17 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
+xs4a b1 par 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xc1_1 t1 b1 sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
 xc1_2 t1 b1 sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1
 xc1_3 t1 b1 sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1

@@ -13,7 +13,7 @@ set sizes {
     MS2B  {nfet_g5v0d10v5 14 0.5 4}
     MS3A  {nfet_g5v0d10v5 12 0.5 2}
     MS3B  {nfet_g5v0d10v5 8 0.5 2}
-    MS4A  {nfet_g5v0d10v5 17 0.5 2}
+    MS4A  {nfet_g5v0d10v5 24 0.5 4}
     MS4B  {nfet_g5v0d10v5 26 0.5 4}
     MS5   {nfet_g5v0d10v5 12 0.5 2}
     MBPRE {nfet_g5v0d10v5 3 0.5 1}

@@ -20,6 +20,8 @@ T {S4b closes first and opens last in 3:2, and must be
 much the strongest of S3a, S5 and S4b at 3.6 V, so b2
 stays above -0.25 V while the string dumps into VOUT} 660 300 0 0 0.2 0.2 {}
 T {S5, 3:2 only} 560 -120 0 0 0.2 0.2 {}
+T {S4a twice S3a, which has no body effect in its
+VOUT well, so b1 stays above -0.25 V in 2:1} 80 250 0 0 0.2 0.2 {}
 T {S1a and S1b take most of the series drop, so their width
 sets the 3:2 capacity at 2.5 V. Wider, a 2:1 pulse at 3.6 V
 and ff_hot would carry over 40 pC and lift the mean.} 120 -580 0 0 0.2 0.2 {}
@@ -81,7 +83,7 @@ N 200 -70 200 -200 {lab=t1}
 N 200 -10 200 120 {lab=b1}
 N 20 120 620 120 {lab=b1}
 C {devices/lab_wire.sym} 280 120 0 0 {name=l9 lab=b1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 240 0 0 {name=MS4A W=17 L=0.5 nf=2 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 240 0 0 {name=MS4A W=24 L=0.5 nf=4 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 N 20 210 20 120 {lab=b1}
 N 20 270 20 440 {lab=VSS}
 N 20 240 60 240 {lab=VSS}
