@@ -128,6 +128,24 @@ Switch gate trunks side by side
 PREH shorted to VSS
    After the floorplan grew, the right-edge VSS strap ran over a driver's drain wire. LVS caught it, and the edge straps now follow the block's right edge.
 
+Gate wiring across the whole power stage
+   The first floorplan of ``layout/power_stage.tcl`` put the two flying halves side by side under VIN and spread the switches below them from x = 5 to 355 um, so the gate channel ran about 350 um from the gate pins on the left edge. Extraction gave SERB 48 fF, PAR_FIRST 49 fF, PAR21 38 fF and s2gate 46 fF of wiring, and the regulate bench at ff_hot, 3.3 V and 100 uA gave 54.1 to 54.2 % against 55.7 to 56.0 % with the stage on its schematic (``signoff sim``, two seeds each). Every switch and the boost now sit in one cluster at the left edge, with C2 in a row of five to its right and C1 in a row above, and the channel is only as long as the cluster, at 2.5 um pitch. Every gate net is then under 20 fF (SER 34.5 fF, most of it CBOOT's own parasitic), b1 and b2 keep about 0.1 pF each, and the same run gives 55.0 to 55.4 %. Stacking the two rows at the output array's pitch first left the b1 and b2 plates 0.57 um apart with 13 fF between them, so the rows are 7 um apart.
+
+b1 at -0.244 V with the compact floorplan
+   With the compact floorplan the regulate bench at ff_hot, 3.6 V and 10 uA read b1 at -0.238 to -0.244 V against the -0.25 V row. S3a sits in its p-well on VOUT with no body effect, so during the parallel phase it out-pulls S4a (17 um), and b1 falls to about the discharge voltage times R4a / (R3a + R4a). S4a is now 24 um in four fingers, twice S3a, and the lowest plate over both halves reads -0.178 V at ff_hot, -0.194 V at ss_cold and -0.176 V at tt (``signoff sim``, two seeds, stage extracted). S4a is off in 3:2, so the mode's sizing does not move.
+
+Two 7 um fingers extracted as a short
+   S2a and S2b at 14 um in two 7 um fingers extracted with VOUT joined to VSS, and each S2 came out as slivers with 0.08 um of gate over diffusion. The same layout with S2 at 20 um in four 5 um fingers, and with 14 um in four 3.5 um fingers, extracts cleanly and matches. We did not find what in the generated cell or the straps over it joins the nets at 7 um, so S2a and S2b are drawn in four fingers.
+
+The wiring table overwrote the block's width
+   The wiring table's reach entries take a widening on the left and the right, and its loop runs at global scope, so each entry set ``$right``, the block's width, to its own widening. The VOUT bus's via4 row then ran from x = 10 to 0 and drew nothing, leaving the metal5 bus floating, and the VOUT port was drawn at x = 0 instead of the right edge. LVS passed, because metal4 carries the bus. The widening now has names of its own, and the via4 row joins metal5 to VOUT.
+
+Drawing errors in the power stage
+   In the first drawing the SERB riser's metal3 ended exactly at its via2 centres (m3.1, m3.4 and via2.5 in KLayout's deck, met3.4 in Magic's), and the s2gate channel line started inside the via2 of MBUP's drain stub (via2.4a). The riser now runs 0.2 um past both vias and the line starts at the stub's edge. When the gates were turned to leave downwards in the compact floorplan, each gate wire's metal3 stopped 0.17 um above its channel line and missed the via by 0.03 um, and LVS reported every gate open. The gate wires now span the line.
+
+MIM capacitance counted twice
+   Magic's extraction counts the MIM's metal4 top-plate connection over the metal3 bottom plate inside each unit as wiring, about 97 aF/um2, on top of the device. That adds 0.47 pF to each flying half and 36.8 pF to COUT, about 4.6 %, which the MIM's own top plate should screen. The extracted netlist that every bench simulates carries it, so the simulated output and flying capacitors are both about 4.6 % above the kit's MIM figure, and so are the model's, which reads them from that netlist. We have not changed Magic's rules.
+
 Efficiency under 50 % with the blocks extracted
    The first clean-clone CI run with both blocks extracted (commit f62a852) missed the efficiency row: 49.4 % at ff_hot and 49.5 % at ss_cold, against 57.6 to 57.8 % at tt in a ``signoff sim`` of the regulate bench on the schematic of commit 502f11e. Splitting the supply power in the two runs' records, at tt the VCTL power had risen from 12.3 to 22.3 uW and the VIN power by 13.4 uW at the same output power. The pulse bench put the phase generator's VIN energy at 5.49 pJ a pulse against 2.95 pJ on its schematic, each pulse carried 7 % less charge because the slower interlock shortened the series phase, and the extracted comparator took 0.356 pJ a clock against 0.245 pJ. Most of the phase generator's load was coupling between neighbouring trunks 0.8 um apart in the shared channel, and between each device's gate and drain branches, often between nets switching in opposite directions, because every net, even one local to a cluster, went up to the channel. Nets local to a cluster now run on low tracks at twice the pitch over their own cluster, ordered so that one net of each gate and drain pair sits low. The feedback inverters sit beside the SER drivers, and SER runs along the bottom edge. SER fell from 20.2 to 11.1 fF, PREH from 20.0 to 6.3 fF and the wiring as a whole by about a fifth. The efficiency then came to 50.7 to 51.8 % at ss_cold, 53.0 to 53.5 % at tt and 50.9 to 51.1 % at ff_hot (``signoff sim`` of the regulate bench, two seeds), and the least gap of the EN sweep at ff_hot to 2.37 ns.
 

@@ -37,8 +37,10 @@ Capacity is back-to-back pulses into 1.16 V, charge per pulse is one pulse into 
 | attempt 2 | ff_hot, 3.0 V | 28.02 | 592.2 | -0.148 | -0.191 | 0.110 | 6.3 | 5.85 | 18.43 | 1.35 | 0.23 | 2.85 | 26.9 |
 | attempt 2 | ff_hot_high, 3.6 V | 43.80 | 909.0 | -0.175 | -0.217 | 0.165 | 6.6 | 9.04 | 18.61 | 1.04 | 0.19 | 2.76 | 27 |
 | attempt 2 | tt, 2.7 V | 21.90 | 470.9 | -0.063 | -0.195 | 0.149 | 5.0 | 4.32 | 16.84 | 1.48 | 0.26 | 3.86 | 27 |
+| attempt 2, drawn and extracted (commit 576a096) | ss_cold, 2.5 V | 16.53 | 337.2 | 0.152 | -0.157 | 0.084 | 3.0 | 4.09 | 12.74 | 1.63 | 0.28 | 6.43 | 27 |
+| attempt 2, drawn and extracted | ff_hot, 3.0 V | 29.18 | 618.1 | -0.127 | -0.163 | 0.091 | 6.1 | 6.69 | 18.42 | 1.31 | 0.23 | 2.90 | 27 |
 
-The first two rows are the bench before its delay was lengthened to about a nanosecond, and are kept only as a record.
+The first two rows are the bench before its delay was lengthened to about a nanosecond, and are kept only as a record. The last two rows simulate the drawn stage from its extraction (compact floorplan, S4a at 24 um, which is off in 3:2), where b1, b2 and t1 carry their real wiring and plate capacitance in place of the estimates.
 
 ## 2:1 pulse bench
 
