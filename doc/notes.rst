@@ -228,6 +228,9 @@ Phase generator sweep near the 30-minute limit
 The model's summary and the datasheet named its figures differently
    ``make model`` wrote its record figures and ripple distribution under names that the datasheet generator did not read, so the first CI run with both in ``make test`` would have stopped at the datasheet. It was stopped before its end, the summary now carries ``figures`` and ``distribution``, and the generator was run on a real ``make model`` output before the CI run of commit 707e640.
 
+CPU of the whole run at 185 core-minutes
+   The clean-clone CI run of commit 1d0e05e printed 185.2 core-minutes for the whole ``.ci/run``, against 140.8 in the run of commit 20851bb and a budget of 150. The power stage's own configuration (DRC of its 410 MIM units, LVS, extraction and its bench) and the extraction of the stage in the main run and each fault's rerun add about 8 core-minutes. The rest is spread over every bench: regulate went from 56.2 to 71.7 core-minutes, the phase generator sweep from 23.6 to 28.2 and the model from 13.3 to 17.1, but the offset bench, which holds no power stage, also went from 8.4 to 9.8, and powerdown from 2.3 to 3.2. Run alone, two at a time, a regulate run at tt and 3.3 V cost 212 s of CPU for both seeds against 205 s on commit dbcb82d, so the split and extracted stage itself costs about 4 %, and most of the rise is each simulation running slower with all eight cores busy on this machine. The figure stands in ``signoff/pending``. The cut must come from the benches' own work, which the 3:2 rows make more pressing, and was not attempted here.
+
 Power-down current at the noise floor
    At tt and 85 C the power-down bench first read -0.29 nA, because the charge error of each clock edge at the default tolerances is of the same size as the leakage. The bench runs with reltol 1e-4, abstol 1e-15 and chgtol 1e-18, which gives a positive current.
 
@@ -238,4 +241,4 @@ Kickback at most 3 mV
    Three attempts aimed at it are recorded, and a fourth change moved it too. The first-stage stop after the latch decides took the first cut from 8.1 to 3.8 to 5.1 mV on the schematic. Less contact coverage on the input pair hardly moved the extracted figure, and balancing the DIP and DIN wiring took tt from 5.2 to 5.0 mV. The divider's trim added 0.3 pF at the tap and took ff_hot from 6.0 to 5.4 mV (design runs, and 4.5 to 5.4 mV over the corners in the CI run of commit 707e640). The kickback is the input pair's channel and overlap charge over the tap's capacitance. The specification fixes that capacitance at 2 and 1 pF, and the offset row needs about 10 um2 for each input device, so the pair's charge holds the tap near 5 mV. Getting to 3 mV would take a smaller pair, which spends most of the offset row's margin, or a pre-amplifier ahead of the tap, which the plain double-tail design does not have. The row stays listed with its figure.
 
 Efficiency at least 60 %
-   Two attempts are recorded, both aimed at the binding row: the gate drivers' taper and smaller S1 and S2 in the first cut (6.8 to 3.2 pJ a pulse on the schematic), and the phase generator's rerouting after extraction (49.4 to 50.7 to 53.5 %). The flying capacitor's bottom-plate estimate then came down from 2 pF to the kit's 0.18 pF, which is a correction of the estimate and not an attempt on the row, and the CI run of commit 20851bb gives 57.4 to 58.0 % at tt, 56.7 to 58.7 % at ss_cold and 55.5 to 55.6 % at ff_hot. An earlier version of this note left the bottom plate out of the losses and took the gate energy at 3.6 V (5.4 pJ) for a row at 3.3 V. The ceiling at 3.3 V is VOUT / (VIN / 2) = 72.7 %, that is 165 uW of input for 120 uW delivered. The model_mean run at tt in the CI run of commit 20851bb ran the pulse bench at 3.3 V: each pulse carries 26.9 pC, so 100 uA takes about 3.7 million pulses a second, and each takes 4.57 pJ of gate drive (17.0 uW) and 1.54 pJ from the control rail on top of its 13.1 uW at rest (18.8 uW in all). The bottom plate, 0.18 pF charged to VOUT out of the series current, takes about 1.3 uW. Those sum to about 202 uW, or 59.7 %, and the remaining 3 to 6 uW of the regulate bench's figure at tt go to the divider, leakage and the output sitting a few millivolts above 1.2 V. Reaching 60 % at every corner needs the gate drive and the control rail cut by about a quarter between them, that is switch widths set by the series phase that they actually get and a leaner phase generator whose latch clocks stop in RUN. The third attempt comes with the power stage drawn in two halves. The row stays listed with its figure.
+   Two attempts are recorded, both aimed at the binding row: the gate drivers' taper and smaller S1 and S2 in the first cut (6.8 to 3.2 pJ a pulse on the schematic), and the phase generator's rerouting after extraction (49.4 to 50.7 to 53.5 %). The flying capacitor's bottom-plate estimate then came down from 2 pF to the kit's 0.18 pF, which is a correction of the estimate and not an attempt on the row, and the CI run of commit 20851bb gives 57.4 to 58.0 % at tt, 56.7 to 58.7 % at ss_cold and 55.5 to 55.6 % at ff_hot. An earlier version of this note left the bottom plate out of the losses and took the gate energy at 3.6 V (5.4 pJ) for a row at 3.3 V. The ceiling at 3.3 V is VOUT / (VIN / 2) = 72.7 %, that is 165 uW of input for 120 uW delivered. The model_mean run at tt in the CI run of commit 20851bb ran the pulse bench at 3.3 V: each pulse carries 26.9 pC, so 100 uA takes about 3.7 million pulses a second, and each takes 4.57 pJ of gate drive (17.0 uW) and 1.54 pJ from the control rail on top of its 13.1 uW at rest (18.8 uW in all). The bottom plate, 0.18 pF charged to VOUT out of the series current, takes about 1.3 uW. Those sum to about 202 uW, or 59.7 %, and the remaining 3 to 6 uW of the regulate bench's figure at tt go to the divider, leakage and the output sitting a few millivolts above 1.2 V. Reaching 60 % at every corner needs the gate drive and the control rail cut by about a quarter between them, that is switch widths set by the series phase that they actually get and a leaner phase generator whose latch clocks stop in RUN. The third attempt came with the power stage split into two halves and drawn. S1a and S1b were widened to 14 um, where a 2:1 pulse at 3.6 V and ff_hot carries 39 pC, just under the 40 pC that the mean output's budget allows, so each pulse carries about 13 % more charge for about 5 % more gate drive. S4b was held to 26 um, the switches and the boost were drawn in one cluster so that each gate net carries under 20 fF of wiring, and the bottom plates came out at about 0.1 pF each on extraction. Against that, the split stage carries S5, the boost and a wider S4b on PAR for the 3:2 mode, and S4a had to grow to 24 um to keep b1 above -0.25 V. The CI run of commit 1d0e05e gives 56.9 to 58.0 % at tt, 56.3 to 58.0 % at ss_cold and 54.9 to 55.0 % at ff_hot, so the attempt missed both 60 % and the stage's own target of 57 % at every corner. At ff_hot the control rail alone takes 17.6 uW at rest (pulse bench, 1.98 V), against 120 uW delivered. The switch widths now sit at the 40 pC limit, so what is left is the phase generator's rest power and its own drive, which the compact phase generator of the planned work addresses. The row stays listed with its figure.
