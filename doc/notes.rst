@@ -61,7 +61,7 @@ Flying bottom plate at -0.251 V with the kit's bottom-plate figure
    The first clean-clone CI run with the bottom-plate estimate cut from 2 pF to the kit's 0.18 pF (commit d8a2977) missed bottom_plate_min at ss_cold, 3.6 V and 10 uA: -0.2514 V on one seed, against -0.19 V before. The 2 pF had slowed the plate and hidden the full drop that the discharge current makes across S4 at the start of each parallel phase. S4 is now 34 um and S3 16 um, so the plate falls to about 0.32 of the discharge voltage instead of 0.4, and the total gate width on PAR stays 50 um. The regulate bench then gave -0.146 to -0.188 V at 3.6 V and 10 uA over the three corners and both seeds, 55.5 to 58.7 % of efficiency at 3.3 V and 100 uA, and a mean of 1.191 to 1.196 V at ss_cold, 3.0 V and 200 uA (``signoff sim``). At 3.3 V and 100 uA the plate still reads down to -0.28 V at ss_cold, where at -40 C its junctions draw nothing, but no row is set at that condition.
 
 3:2 capacity of 246 uA at 2.5 V and ss_cold
-   The power stage was split into two 10 pF halves with the nine switches of the 3:2 mode, S2a and S2b on a gate boost that lifts their shared gate to about VOUT + VIN, and S3a in a p-well on VOUT. Its first sizes (S1a, S1b, S2a and S2b 10 um, S3a and S5 8 um, S4b 34 um) carried 246 uA back to back into 1.16 V at 2.5 V and ss_cold on the 3:2 pulse bench (``bench/pulse_3to2.sp``), against a target of 250 uA, where settled pulses would give 456 uA. The series phase sets it. After its 12.8 ns each half is still about 0.3 V short of VIN - VOUT, and S1 takes about three quarters of that drop. Doubling S2 and its boost gave 300 uA but raised the 2:1 gate drive by 9 to 11 %. S1a and S1b are now 14 um, S2a and S2b 14 um with a 17 um CBOOT, S3a and S5 12 um and S4b 26 um, which gives 336 uA. At 3.0 V and ff_hot the same stage keeps b1 at -0.148 V, b2 at -0.191 V and t1 0.110 V above VIN, and at 3.6 V S4b takes 6.6 % of the string's drop with b2 at -0.217 V. The lowest b2 comes from S4b's own turn-off, which leaves b2 and t2 floating with its channel charge, not from the string's discharge (-0.135 V at 3.0 V), so a wider S4b would lower it. These are design runs of the pulse bench with the stage on its schematic, each recorded in ``runs/ratio_3to2.md``.
+   The power stage was split into two 10 pF halves with the nine switches of the 3:2 mode, S2a and S2b on a gate boost that lifts their shared gate to about VOUT + VIN, and S3a in a p-well on VOUT. Its first sizes (S1a, S1b, S2a and S2b 10 um, S3a and S5 8 um, S4b 34 um) carried 246 uA back to back into 1.16 V at 2.5 V and ss_cold on the 3:2 pulse bench (``bench/pulse_3to2.sp``), against a target of 250 uA, where settled pulses would give 456 uA. The series phase sets it. After its 12.8 ns each half is still about 0.3 V short of VIN - VOUT, and S1 takes about three quarters of that drop. Doubling S2 and its boost gave 300 uA but raised the 2:1 gate drive by 9 to 11 %. S1a and S1b are now 14 um, S2a and S2b 14 um with a 17 um CBOOT, S3a and S5 12 um and S4b 26 um, which gives 336 uA. At 3.0 V and ff_hot the same stage keeps b1 at -0.148 V, b2 at -0.191 V and t1 0.110 V above VIN, and at 3.6 V S4b takes 6.6 % of the string's drop with b2 at -0.217 V. The lowest b2 comes from S4b's own turn-off, which leaves b2 and t2 floating with its channel charge, not from the string's discharge (-0.135 V at 3.0 V), so a wider S4b would lower it. These are design runs of the pulse bench with the stage on its schematic, each recorded in ``runs/ratio_3to2.md``. The plan takes S3a's p-well on VOUT to be safe because t1 never falls below VOUT. In back-to-back 2:1 pulses into 1.16 V at tt and 3.6 V, t1 was left floating 0.16 V below VOUT when PAR fell before the string had settled (a design run with saved plates, stage on its schematic), which forward-biases S3a's drain to its p-well by that much. That is far below conduction, but the mode's plate rows should read the lowest t1 against VOUT as well.
 
 2:1 gate drive up with the split stage
    With S4b at 34 um for the 3:2 string, the first split stage put 71 um of gate on PAR against 50 um before, and the pulse bench's gate drive at tt and 3.3 V rose from 4.57 to 5.19 pJ a pulse. The regulate bench gave 54.9 to 55.1 % at ff_hot, 3.3 V and 100 uA (``signoff sim``, stage on its schematic), against 55.5 to 55.6 % in the CI run of commit 20851bb. The wider S1 of the entry above lets each pulse carry 13 % more charge for 5 % more gate drive, and S4b at 26 um takes 8 um off PAR, so the gate and control-rail energy for each coulomb delivered fell by 8 % at ff_hot. The same regulate run then gave 55.7 to 56.0 %. The widths now sit where a 2:1 pulse at 3.6 V and ff_hot carries 39.3 pC, just under the 40 pC that the mean output's budget allows, so wider switches are not a way on.

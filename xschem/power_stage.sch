@@ -14,8 +14,8 @@ puts the gate near VOUT + VIN and VGS near VIN in both
 modes. A gate at 2 VIN would put 6 V on the oxide.
 CBOOT is ten times both gates, so the boost keeps 90 %.} -760 -200 0 0 0.2 0.2 {}
 T {S3a sits in a p-well on VOUT inside a deep n-well:
-t1 never falls below VOUT, and at 2.5 V its gate
-would get only 1.3 V with the body 1.2 V below.} 280 -330 0 0 0.2 0.2 {}
+t1 stays at or a few tenths below VOUT at worst, and at
+2.5 V its gate would get only 1.3 V with the body 1.2 V below.} 280 -330 0 0 0.2 0.2 {}
 T {S4b closes first and opens last in 3:2, and must be
 much the strongest of S3a, S5 and S4b at 3.6 V, so b2
 stays above -0.25 V while the string dumps into VOUT} 660 300 0 0 0.2 0.2 {}
