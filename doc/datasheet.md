@@ -131,7 +131,7 @@ Parts and stretch rows listed as open:
 | kickback_stretch | kickback at most 3 mV: 5.39 mV at ff_hot (4.46 to 5.39 mV) on the extracted comparator, CI run of commit 1d0e05e; three attempts in doc/notes.rst |
 | efficiency_stretch | efficiency at least 60 %: 54.86 % at ff_hot (54.86 to 58.02 % over the corners) with the comparator, phase generator and power stage extracted, CI run of commit 1d0e05e; three attempts in doc/notes.rst, the third with the power stage split and drawn |
 | efficiency_target_57 | the split stage's own target of at least 57 % efficiency at 3.3 V and 100 uA at every corner, with the stage, comparator and phase generator extracted: 54.86 to 55.00 % at ff_hot, 56.34 to 57.99 % at ss_cold and 56.92 to 58.02 % at tt, CI run of commit 1d0e05e; the control rail's 17.6 uW at rest at ff_hot and the phase generator's own drive set the rest, see doc/notes.rst |
-| ci_budget | the whole CI run within 150 core-minutes: 185.2 core-minutes in the CI run of commit 1d0e05e on 8 cores, runs/cpu.csv; the power stage's own configuration and its extractions add about 8 core-minutes, and the benches took 17 to 48 % more CPU than in the run of commit 20851bb, the offset bench, which holds no power stage, 17 %; run alone, a regulate run at tt costs 4 % more than on commit dbcb82d, see doc/notes.rst |
+| ci_budget | the whole CI run within 150 core-minutes: 185.2 core-minutes in the CI run of commit 1d0e05e on 8 cores, runs/cpu.csv; the power stage's own configuration and its extractions add about 8 core-minutes, and a regulate run costs about 4 % more than on commit dbcb82d; the offset bench, which is unchanged, runs about 18 % slower on this machine than in the run of commit 20851bb, so that design would take about 166 here, see doc/notes.rst |
 | ratio_3to2 | the 3:2 ratio for a 2.5 to 3.0 V input, which the specification names as later work: the RATIO pin, the ratio latch and mode gates in the phase generator, and the mode's rows at tt and at its binding corners, with its model and datasheet section; not built. The power stage in two halves with S5, the S2 gate boost and S3a in its VOUT well is drawn and signed off alone, and S5's gate is held at VSS at the top level until the mode gates exist |
 
 ## Stability and start-up
