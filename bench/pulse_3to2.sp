@@ -126,54 +126,54 @@ let series_ns = (ser_off - ser_on) * 1e9
 echo series_ns = $&series_ns
 
 * gate order on the single pulse and the first four back-to-back pulses
-meas tran first_on0 when v(par_first)=half_in rise=1 td=255n
-meas tran late_on0 when v(par_late)=half_in rise=1 td=255n
-meas tran late_off0 when v(par_late)=half_in fall=1 td=255n
-meas tran first_off0 when v(par_first)=half_in fall=1 td=255n
-meas tran ser_next0 when v(ser)=half_in rise=1 td=255n
-meas tran first_on1 when v(par_first)=half_in rise=1 td=540n
-meas tran late_on1 when v(par_late)=half_in rise=1 td=540n
-meas tran late_off1 when v(par_late)=half_in fall=1 td=540n
-meas tran first_off1 when v(par_first)=half_in fall=1 td=540n
-meas tran ser_next1 when v(ser)=half_in rise=1 td=540n
-meas tran first_on2 when v(par_first)=half_in rise=2 td=540n
-meas tran late_on2 when v(par_late)=half_in rise=2 td=540n
-meas tran late_off2 when v(par_late)=half_in fall=2 td=540n
-meas tran first_off2 when v(par_first)=half_in fall=2 td=540n
-meas tran ser_next2 when v(ser)=half_in rise=2 td=540n
-meas tran first_on3 when v(par_first)=half_in rise=3 td=540n
-meas tran late_on3 when v(par_late)=half_in rise=3 td=540n
-meas tran late_off3 when v(par_late)=half_in fall=3 td=540n
-meas tran first_off3 when v(par_first)=half_in fall=3 td=540n
-meas tran ser_next3 when v(ser)=half_in rise=3 td=540n
-meas tran first_on4 when v(par_first)=half_in rise=4 td=540n
-meas tran late_on4 when v(par_late)=half_in rise=4 td=540n
-meas tran late_off4 when v(par_late)=half_in fall=4 td=540n
-meas tran first_off4 when v(par_first)=half_in fall=4 td=540n
-meas tran ser_next4 when v(ser)=half_in rise=4 td=540n
-let close_lead = vector(5)
-let open_lag = vector(5)
-let ser_gap = vector(5)
-let close_lead[0] = late_on0 - first_on0
-let open_lag[0] = first_off0 - late_off0
-let ser_gap[0] = ser_next0 - first_off0
-let close_lead[1] = late_on1 - first_on1
-let open_lag[1] = first_off1 - late_off1
-let ser_gap[1] = ser_next1 - first_off1
-let close_lead[2] = late_on2 - first_on2
-let open_lag[2] = first_off2 - late_off2
-let ser_gap[2] = ser_next2 - first_off2
-let close_lead[3] = late_on3 - first_on3
-let open_lag[3] = first_off3 - late_off3
-let ser_gap[3] = ser_next3 - first_off3
-let close_lead[4] = late_on4 - first_on4
-let open_lag[4] = first_off4 - late_off4
-let ser_gap[4] = ser_next4 - first_off4
-let s4b_close_lead_ns = vecmin(close_lead) * 1e9
-let s4b_open_lag_ns = vecmin(open_lag) * 1e9
-let s4b_ser_gap_ns = vecmin(ser_gap) * 1e9
-echo s4b_close_lead_ns = $&s4b_close_lead_ns
-echo s4b_open_lag_ns = $&s4b_open_lag_ns
-echo s4b_ser_gap_ns = $&s4b_ser_gap_ns
+* Each measure is reset first, because a measure that fails keeps its old value in a loop.
+let close_lead_min = 1
+let open_lag_min = 1
+let ser_gap_min = 1
+let order_missed = 0
+let pulse = 0
+while pulse lt 5
+  let start = 540n
+  let edge = pulse
+  if pulse eq 0
+    let start = 255n
+    let edge = 1
+  end
+  let first_on = -1
+  let late_on = -1
+  let late_off = -1
+  let first_off = -1
+  let ser_next = -1
+  meas tran first_on when v(par_first)=half_in rise=$&edge td=$&start
+  meas tran late_on when v(par_late)=half_in rise=$&edge td=$&start
+  meas tran late_off when v(par_late)=half_in fall=$&edge td=$&start
+  meas tran first_off when v(par_first)=half_in fall=$&edge td=$&start
+  meas tran ser_next when v(ser)=half_in rise=$&edge td=$&start
+  if first_on lt 0 | late_on lt 0 | late_off lt 0 | first_off lt 0 | ser_next lt 0
+    let order_missed = 1
+  end
+  if late_on - first_on lt close_lead_min
+    let close_lead_min = late_on - first_on
+  end
+  if first_off - late_off lt open_lag_min
+    let open_lag_min = first_off - late_off
+  end
+  if ser_next - first_off lt ser_gap_min
+    let ser_gap_min = ser_next - first_off
+  end
+  let pulse = pulse + 1
+end
+
+* A gate edge that was not found leaves the three figures unprinted, so the run fails.
+if order_missed eq 0
+  let s4b_close_lead_ns = close_lead_min * 1e9
+  let s4b_open_lag_ns = open_lag_min * 1e9
+  let s4b_ser_gap_ns = ser_gap_min * 1e9
+  echo s4b_close_lead_ns = $&s4b_close_lead_ns
+  echo s4b_open_lag_ns = $&s4b_open_lag_ns
+  echo s4b_ser_gap_ns = $&s4b_ser_gap_ns
+else
+  echo "gate order: an edge of S4b, S3a and S5 or SER was not found"
+end
 .endc
 .end

@@ -143,6 +143,9 @@ The wiring table overwrote the block's width
 Drawing errors in the power stage
    In the first drawing the SERB riser's metal3 ended exactly at its via2 centres (m3.1, m3.4 and via2.5 in KLayout's deck, met3.4 in Magic's), and the s2gate channel line started inside the via2 of MBUP's drain stub (via2.4a). The riser now runs 0.2 um past both vias and the line starts at the stub's edge. When the gates were turned to leave downwards in the compact floorplan, each gate wire's metal3 stopped 0.17 um above its channel line and missed the via by 0.03 um, and LVS reported every gate open. The gate wires now span the line.
 
+Series-charge bench with a 0.94 ns gap
+   The power stage's own bench (``bench/power_stage_series.sp``) drives the switch gates through kit inverters sized as the phase generator's drivers, and its first command timing left 0.94 ns between SER falling and PAR rising at tt, under the 1 ns that the macro holds. The series and PAR commands now start 0.3 to 0.6 ns later, which gives 1.2 ns or more on both edges at every corner. Its row first read the charge of the series phase alone, which at 3.0 V can carry at most CFLY (VIN - 2 VOUT) = 12 pC, so a 15 pC row could never pass. The reason for the row is the 300 uA of loop capacity at 3.0 V, 15 pC in each clock, and a pulse delivers the series charge and the same again in the parallel phase, so the row reads the charge over the whole clock, and the deck prints the series phase alone beside it.
+
 MIM capacitance counted twice
    Magic's extraction counts the MIM's metal4 top-plate connection over the metal3 bottom plate inside each unit as wiring, about 97 aF/um2, on top of the device. That adds 0.47 pF to each flying half and 36.8 pF to COUT, about 4.6 %, which the MIM's own top plate should screen. The extracted netlist that every bench simulates carries it, so the simulated output and flying capacitors are both about 4.6 % above the kit's MIM figure, and so are the model's, which reads them from that netlist. We have not changed Magic's rules.
 
