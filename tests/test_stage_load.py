@@ -1,5 +1,5 @@
-# The phase generator's benches load it with a kit-device copy of the power stage, which must
-# follow the drawn sheet: every switch and boost device, with the same sizes and junction areas.
+# Copies of drawn blocks that benches carry as kit devices must follow the sheets: the power stage
+# that loads the phase generator, and the drivers that the power stage's own bench puts on its gates.
 import pathlib
 import re
 
@@ -28,8 +28,11 @@ def copy_devices(text):
         words = line.split()
         if not words or not words[0].startswith("x"):
             continue
+        models = [word for word in words if word.startswith("sky130_fd_pr__")]
+        if not models:
+            continue
         values = {key: float(value) for key, value in re.findall(r"\b(W|L|nf|ad|as|pd|ps)=([0-9.]+)", line)}
-        devices[words[0]] = {"model": next(word for word in words if word.startswith("sky130_fd_pr__")), **values}
+        devices[words[0]] = {"model": models[0], **values}
     return devices
 
 
@@ -102,3 +105,17 @@ def test_a_missing_device_or_unit_is_found():
 def test_an_unreadable_sheet_fails():
     with pytest.raises(KeyError):
         differences("C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MS1A L=0.5 nf=2}", COPY.read_text())
+
+
+# The power stage's own bench drives its gates through copies of the phase generator's drivers.
+DRIVERS = {"xsn1": "MS2n0", "xsp1": "MS2p0", "xsn2": "MS2n1", "xsp2": "MS2p1",
+           "xbn1": "MS1n0", "xbp1": "MS1p0", "xbn2": "MS1n1", "xbp2": "MS1p1",
+           "xpn1": "MPARn0", "xpp1": "MPARp0", "xpn2": "MPARn1", "xpp2": "MPARp1"}
+
+
+def test_series_bench_drivers_follow_the_phase_generator():
+    sheet = sheet_devices((ROOT / "xschem" / "phase_gen.sch").read_text())
+    bench = copy_devices((ROOT / "bench" / "power_stage_series.sp").read_text())
+    for copy_name, sheet_name in DRIVERS.items():
+        for size in ("W", "L", "nf"):
+            assert bench[copy_name][size] == sheet[sheet_name][size], (copy_name, sheet_name, size)
