@@ -140,4 +140,4 @@ A proposal to cut CFLY to 14 pF was not taken, because the specification sets a 
 Status
 ------
 
-In the CI run of commit 1d0e05e in a clean clone (2026-12-26, comparator, phase generator and power stage extracted, all figures in the README and the datasheet), every row that covers a case above was met, and all four configurations gave SIGNOFF PASS. The power-down current was 0.062 uA at worst (ff_hot, 85 C), with the supply guard's detector in it. The least break-before-make gap over the EN sweep was 2.43 ns at ff_hot and 3.6 V, with S2 timed at its boosted gate, with 0.0012 pC of shoot-through at worst, and the SER shifter took 0.98 ns at the 1.62 V, 3.6 V, ss, -40 C crossing. The mean output stayed within 1.195 to 1.225 V over both seeds and every corner, the slowest wake took 2.24 us, and the lower of the two flying bottom plates stayed above -0.194 V. The sequencer testbench that case 5 names ran 0 failures. For case 17 the supply-order bench held the output within 0.66 mV of where each absence of VCTL began, with at most 0.006 uA from VIN, and the output came back to 1.204 to 1.226 V with PG high after every return. For case 18 the pair's diffusion-edge offset is 0.71 mV at the tap. For case 19 the stage is drawn and the efficiency, with its extracted bottom plates, is 54.9 to 58.0 %. For cases 20 and 21 the split stage was shown on the 3:2 pulse bench (``runs/ratio_3to2.md``), and their rows, with case 22, wait for the mode's control, which ``signoff/pending`` lists as a part not built. For case 24 the whole ``.ci/run`` took 185.2 core-minutes (37.7 minutes on 8 cores), over the 150 core-minutes of the plan, which ``signoff/pending`` lists. The kickback stretch row was missed at 4.5 to 5.4 mV, and the efficiency stretch row at 54.9 to 58.0 %. All three drawn blocks passed DRC and LVS.
+In the CI run of commit d86e865 in a clean clone (2026-12-26, figures equal to those of commit 1d0e05e, comparator, phase generator and power stage extracted, all figures in the README and the datasheet), every row that covers a case above was met, and all four configurations gave SIGNOFF PASS. The power-down current was 0.062 uA at worst (ff_hot, 85 C), with the supply guard's detector in it. The least break-before-make gap over the EN sweep was 2.43 ns at ff_hot and 3.6 V, with S2 timed at its boosted gate, with 0.0012 pC of shoot-through at worst, and the SER shifter took 0.98 ns at the 1.62 V, 3.6 V, ss, -40 C crossing. The mean output stayed within 1.195 to 1.225 V over both seeds and every corner, the slowest wake took 2.24 us, and the lower of the two flying bottom plates stayed above -0.194 V. The sequencer testbench that case 5 names ran 0 failures. For case 17 the supply-order bench held the output within 0.66 mV of where each absence of VCTL began, with at most 0.006 uA from VIN, and the output came back to 1.204 to 1.226 V with PG high after every return. For case 18 the pair's diffusion-edge offset is 0.71 mV at the tap. For case 19 the stage is drawn and the efficiency, with its extracted bottom plates, is 54.9 to 58.0 %. For cases 20 and 21 the split stage was shown on the 3:2 pulse bench (``runs/ratio_3to2.md``), and their rows, with case 22, wait for the mode's control, which ``signoff/pending`` lists as a part not built. For case 24 the whole ``.ci/run`` took 203.2 core-minutes (41.6 minutes on 8 cores, and 185.2 core-minutes for commit 1d0e05e), over the 150 core-minutes of the plan, which ``signoff/pending`` lists. The kickback stretch row was missed at 4.5 to 5.4 mV, and the efficiency stretch row at 54.9 to 58.0 %. All three drawn blocks passed DRC and LVS.

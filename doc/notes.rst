@@ -232,7 +232,7 @@ The model's summary and the datasheet named its figures differently
    ``make model`` wrote its record figures and ripple distribution under names that the datasheet generator did not read, so the first CI run with both in ``make test`` would have stopped at the datasheet. It was stopped before its end, the summary now carries ``figures`` and ``distribution``, and the generator was run on a real ``make model`` output before the CI run of commit 707e640.
 
 CPU of the whole run at 185 core-minutes
-   The clean-clone CI run of commit 1d0e05e printed 185.2 core-minutes for the whole ``.ci/run``, against 140.8 in the run of commit 20851bb and a budget of 150. The power stage's own configuration (DRC of its 410 MIM units, LVS, extraction and its bench) and the extraction of the stage in the main run and each fault's rerun add about 8 core-minutes. The rest is spread over every bench: regulate went from 56.2 to 71.7 core-minutes, the phase generator sweep from 23.6 to 28.2 and the model from 13.3 to 17.1, but the offset bench, which holds no power stage, also went from 8.4 to 9.8, and powerdown from 2.3 to 3.2. Run two at a time, a regulate run at tt and 3.3 V cost 212 s of CPU for both seeds against 205 s on commit dbcb82d, so the split and extracted stage itself costs about 4 %. The offset bench, unchanged since that run, took 6.9 s of CPU a sample with eight runs at once and 6.6 s with two (32 samples at tt, ``signoff sim -j 8`` and ``-j 2``), against 5.6 s a sample in the run of commit 20851bb, so load on the cores explains about 5 % and this machine runs the same simulation about 18 % slower than the one that made the 140.8 figure. At that speed the design of commit 20851bb would have taken about 166 core-minutes here. The figure stands in ``signoff/pending``. The cut must come from the benches' own work, which the 3:2 rows make more pressing, and was not attempted here.
+   The clean-clone CI run of commit 1d0e05e printed 185.2 core-minutes for the whole ``.ci/run``, against 140.8 in the run of commit 20851bb and a budget of 150. The power stage's own configuration (DRC of its 410 MIM units, LVS, extraction and its bench) and the extraction of the stage in the main run and each fault's rerun add about 8 core-minutes. The rest is spread over every bench: regulate went from 56.2 to 71.7 core-minutes, the phase generator sweep from 23.6 to 28.2 and the model from 13.3 to 17.1, but the offset bench, which holds no power stage, also went from 8.4 to 9.8, and powerdown from 2.3 to 3.2. Run two at a time, a regulate run at tt and 3.3 V cost 212 s of CPU for both seeds against 205 s on commit dbcb82d, so the split and extracted stage itself costs about 4 %. The offset bench, unchanged since that run, took 6.9 s of CPU a sample with eight runs at once and 6.6 s with two (32 samples at tt, ``signoff sim -j 8`` and ``-j 2``), against 5.6 s a sample in the run of commit 20851bb, so load on the cores explains about 5 % and this machine runs the same simulation about 18 % slower than the one that made the 140.8 figure. At that speed the design of commit 20851bb would have taken about 166 core-minutes here. The CI run of commit d86e865, which changed no circuit or CI bench and gave the same figures, printed 203.2 core-minutes, so the same run varies by about 10 % on this machine. The figure stands in ``signoff/pending``. The cut must come from the benches' own work, which the 3:2 rows make more pressing, and was not attempted here.
 
 Power-down current at the noise floor
    At tt and 85 C the power-down bench first read -0.29 nA, because the charge error of each clock edge at the default tolerances is of the same size as the leakage. The bench runs with reltol 1e-4, abstol 1e-15 and chgtol 1e-18, which gives a positive current.

@@ -25,7 +25,7 @@ hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200
 
 ## Results
 
-All figures below come from the CI run of commit 1d0e05e in a clean clone on 2026-12-26 (`make test`: SIGNOFF PASS for all four configurations, `signoff/comparator.toml`, `signoff/phase_gen.toml`, `signoff/power_stage.toml` and `signoff/hoist_pump.toml`, 37.7 minutes on 8 cores and 185.2 core-minutes of CPU for the whole `.ci/run`). The full table, with plots, is in the [datasheet](doc/datasheet.md), which `make datasheet` wrote from that run. The comparator, the phase generator and the power stage are simulated from their extracted layouts (capacitance only) in every whole-macro bench, except the phase generator's EN sweep, which loads the phase generator with the stage's switches, boost and flying halves as kit devices so that each switch's current can be probed. The divider and precharge are simulated from their schematics with estimated wire loads, and the sequencer as synthesised kit cells. signoff calls such a run "schematic", because not every block in it is extracted. Rows marked model are figures of the event-driven model, whose parameters come from block benches at the same corner. Where a row has two mismatch seeds, the range over both is given. tt is 1.8 V, 3.3 V, 25 C; ss_cold is 1.62 V, 3.0 V, -40 C; ff_hot is 1.98 V, 3.6 V, 85 C, each with the input voltage and load that the row sets.
+All figures below come from the CI run of commit d86e865 in a clean clone on 2026-12-26 (`make test`: SIGNOFF PASS for all four configurations, `signoff/comparator.toml`, `signoff/phase_gen.toml`, `signoff/power_stage.toml` and `signoff/hoist_pump.toml`, 41.6 minutes on 8 cores and 203.2 core-minutes of CPU for the whole `.ci/run`). The full table, with plots, is in the [datasheet](doc/datasheet.md), which `make datasheet` wrote from that run. The comparator, the phase generator and the power stage are simulated from their extracted layouts (capacitance only) in every whole-macro bench, except the phase generator's EN sweep, which loads the phase generator with the stage's switches, boost and flying halves as kit devices so that each switch's current can be probed. The divider and precharge are simulated from their schematics with estimated wire loads, and the sequencer as synthesised kit cells. signoff calls such a run "schematic", because not every block in it is extracted. Rows marked model are figures of the event-driven model, whose parameters come from block benches at the same corner. Where a row has two mismatch seeds, the range over both is given. tt is 1.8 V, 3.3 V, 25 C; ss_cold is 1.62 V, 3.0 V, -40 C; ff_hot is 1.98 V, 3.6 V, 85 C, each with the input voltage and load that the row sets.
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ All three are DRC clean in Magic's rules and KLayout's deck and match their sche
 
 The power stage is now split into two 10 pF halves, each with its own S1 to S4, beside S5 (b1 to t2) and a gate boost for S2a and S2b, the parts that the 3:2 ratio will use. For 2:1 both halves are driven together by PAR, and S5's gate is held at VSS at the top level until the phase generator makes the mode gates. The boost lifts the shared gate of S2a and S2b to about VOUT + VIN (4.4 V at 3.6 V), so their gate-source voltage stays near VIN, and S3a sits in a p-well held at VOUT inside a deep n-well. The stage is drawn by `layout/power_stage.tcl`, with every switch and the boost in one cluster beside the gate pins so that each gate net carries under 20 fF of wiring, and every whole-macro bench now simulates it from its extraction in place of the 0.18 pF bottom-plate estimate (b1 and b2 extract at about 0.1 pF each). Before the stage was drawn, the 3:2 mode was shown on a 3:2 pulse bench with the halves wired for it by the bench (`bench/pulse_3to2.sp`, design runs in `runs/ratio_3to2.md`): 337 uA of loop capacity into 1.16 V at 2.5 V and ss_cold against the 250 uA target, and at 3.0 V and ff_hot b1 at -0.127 V, b2 at -0.163 V and t1 0.091 V above VIN, on the drawn stage. Against the CI run of commit 20851bb, each 2:1 pulse carries about 13 % more charge, the ripple at 3.6 V and 10 uA rose from 47.6 to 55.2 mV at worst, and the efficiency moved from 55.5 to 55.6 % to 54.9 to 55.0 % at ff_hot and from 57.4 to 58.0 % to 56.9 to 58.0 % at tt. The notes give the sizing, the floorplan and the plate margins that set these.
 
-Two stretch rows are missed and gate nothing, and they stand in `signoff/pending` with their figures and the attempts made on them, as do the CI budget and the 57 % efficiency target of this stage's work. The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The 3:2 mode's control and rows are not built, and stand in `signoff/pending` as a part. The CPU time of every tool that the run started, faults' reruns included, is in `runs/cpu.csv`, with the 185.2 core-minutes that `.ci/run` printed for itself, and the model's speed against the transistors in `runs/model_speed.md`. Every figure of every block's shortest bench at the four crossings of the specification's ranges is in `runs/crossings.md` (schematic at commit 8c2878e, all rows met, before the divider's trim, the layouts and the split stage), and the check that the drawn sheets match the earlier netlists is in `runs/schematic_redraw.md`.
+Two stretch rows are missed and gate nothing, and they stand in `signoff/pending` with their figures and the attempts made on them, as do the CI budget and the 57 % efficiency target of this stage's work. The no-load figure at ss_cold and ff_hot is a stretch row of our own, because the specification sets no-load power at typical only. The 3:2 mode's control and rows are not built, and stand in `signoff/pending` as a part. The CPU time of every tool that the run started, faults' reruns included, is in `runs/cpu.csv`, with the 203.2 core-minutes that `.ci/run` printed for itself, and the model's speed against the transistors in `runs/model_speed.md`. Every figure of every block's shortest bench at the four crossings of the specification's ranges is in `runs/crossings.md` (schematic at commit 8c2878e, all rows met, before the divider's trim, the layouts and the split stage), and the check that the drawn sheets match the earlier netlists is in `runs/schematic_redraw.md`.
 
 | Comparator | Phase generator | Power stage |
 |---|---|---|
