@@ -18,6 +18,9 @@ yosys opt_clean -purge
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys insbuf -buf sky130_fd_sc_hd__buf_1 A X
 yosys splitnets -ports
+
+# Cells named after the nets they drive, so that benches can reach a flop by its output
+yosys autoname
 yosys opt_clean -purge
 
 yosys check -assert
