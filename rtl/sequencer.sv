@@ -1,14 +1,17 @@
-// Steps the pump between power-down (OFF), precharge (WAKE) and regulation (RUN).
-// EN low holds every flop in reset. After EN rises, a two-stage synchroniser on the
-// rising clock edge raises CKE, and PRE follows on the next falling edge. The first
-// decision that finds the tap high, sampled on a falling edge, moves to RUN, raises
-// PG and stops the sequencer's own clock until EN falls.
+// Steps the pump between power-down (OFF, CKE PRE RUN = 000), wake (WAKE, 100 and then 110)
+// and regulation (RUN, 101, with PG equal to RUN). EN low or PORB low resets every flop, and
+// once both are high a two-stage synchroniser on the rising clock edge raises CKE, with PRE
+// following on the next falling edge. The first decision that finds the tap high, sampled on
+// a falling edge from the second one of WAKE, moves to RUN and raises PG. The sequencer stops
+// its own clock in that full RUN state alone, so flops that power up in any other state keep
+// their clock and reach OFF, WAKE or RUN within two cycles.
 
 `default_nettype none
 
 module sequencer (
   input  logic CLK,
   input  logic EN,
+  input  logic PORB,
   input  logic DEC,
   output logic CKE,
   output logic PRE,
@@ -20,18 +23,21 @@ module sequencer (
   logic precharge, running;
   logic clock;
 
+  wire reset_n = EN & PORB;
+
   // Clock stop in RUN
-  // The kit's latch-based gate samples its enable while CLK is low, so the stop takes
-  // effect from the next rising edge and a change of running can never clip a pulse.
+  // The kit's latch-based gate samples its enable while CLK is low, so the stop takes effect
+  // from the next rising edge and a change of state can never clip a pulse. CKE and PRE are
+  // part of the stop condition because RUN with CKE low or PRE high must clear itself.
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
     .CLK (CLK),
-    .GATE(~running),
+    .GATE(~(running & sync_second & ~precharge)),
     .GCLK(clock)
   );
 
   // Reset release
-  always_ff @(posedge clock or negedge EN)
-    if (!EN) begin
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
       sync_first  <= 1'b0;
       sync_second <= 1'b0;
     end else begin
@@ -42,9 +48,9 @@ module sequencer (
   // Wake and hand-over
   // DEC is looked at only from the second falling edge of WAKE, because the comparator
   // makes its first decision with CKE high on the rising edge in between. PRE has a
-  // flop of its own, not CKE and not RUN, so it cannot pulse when EN resets them.
-  always_ff @(negedge clock or negedge EN)
-    if (!EN) begin
+  // flop of its own, not CKE and not RUN, so it cannot pulse when the reset clears them.
+  always_ff @(negedge clock or negedge reset_n)
+    if (!reset_n) begin
       precharge <= 1'b0;
       running   <= 1'b0;
     end else begin

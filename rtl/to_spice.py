@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-PORTS = ["CLK", "EN", "DEC", "CKE", "PRE", "RUN", "PG"]
+PORTS = ["CLK", "EN", "PORB", "DEC", "CKE", "PRE", "RUN", "PG"]
 POWER = {"VPWR": "VCTL", "VPB": "VCTL", "VGND": "VSS", "VNB": "VSS"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
 

@@ -10,7 +10,7 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 # CLK comes from the clkinv_1 behind the NAND2 at the pin. CKE, PRE and RUN see a few fF of
 # wire and one latch gate in the phase generator, and PG leaves the macro.
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkinv_1 -pin Y [get_ports CLK]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {EN DEC}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {EN PORB DEC}]
 set_load 0.005 [get_ports {CKE PRE RUN}]
 set_load 0.02 [get_ports PG]
 
@@ -24,11 +24,11 @@ set_timing_derate -late 1.05
 set_input_delay -clock clk -max 10.0 [get_ports DEC]
 set_input_delay -clock clk -min 2.0 [get_ports DEC]
 
-# EN
-# EN is asynchronous. Its release passes the two-stage synchroniser, so it needs only a bound
-# against the reset pins and no hold check.
-set_max_delay 10.0 -ignore_clock_latency -from [get_ports EN]
-set_false_path -hold -from [get_ports EN]
+# EN and PORB
+# Both are asynchronous. Their release passes the two-stage synchroniser, so they need only a
+# bound against the reset pins and no hold check.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {EN PORB}]
+set_false_path -hold -from [get_ports {EN PORB}]
 
 # CKE, PRE and RUN
 # The phase generator takes them in latches that are transparent while CLK is low and close
