@@ -29,6 +29,7 @@ for design in rtl netlist; do
     exit 1
   }
   vvp -n "$work/reset_$design.vvp" > "$log" || {
+    tail -5 "$log" >&2
     echo "run_reset.sh: the $design simulation failed" >&2
     exit 1
   }

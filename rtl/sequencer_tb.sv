@@ -15,6 +15,7 @@ module sequencer_tb;
   localparam real PULSE_CHARGE = 40e-12;
   localparam real TRIP_VOLTAGE = 1.2;
   localparam real STEP = 1.0;
+  localparam int SETTLE_EDGES = 4;
 
   typedef enum int {OFF, WAKE, RUNNING} state_t;
 
@@ -29,18 +30,23 @@ module sequencer_tb;
 
   always #(PERIOD / 2) pin_clock = ~pin_clock;
 
+  // Power-on reset from the phase generator, high in the EN cases
+  logic porb = 1'b1;
+  wire  released = enable & porb;
+
   // Device under test
   logic decision = 1'b0;
   wire  CKE, PRE, RUN, PG;
 
   sequencer dut (
-    .CLK(clock),
-    .EN (enable),
-    .DEC(decision),
-    .CKE(CKE),
-    .PRE(PRE),
-    .RUN(RUN),
-    .PG (PG)
+    .CLK (clock),
+    .EN  (enable),
+    .PORB(porb),
+    .DEC (decision),
+    .CKE (CKE),
+    .PRE (PRE),
+    .RUN (RUN),
+    .PG  (PG)
   );
 
   // Phase generator latches, transparent while the clock is low
@@ -86,20 +92,34 @@ module sequencer_tb;
   int checks = 0;
   string case_name = "start";
 
+  // Off from a forced flop state until the reference model has been set to match
+  bit checking = 1'b1;
+
   task automatic fail(input string message);
     failures++;
     $display("failure at %0.2f ns in '%s': %s", $realtime, case_name, message);
   endtask
 
   // Reference model of the state table
-  // CKE rises on the second rising edge after EN, PRE on the first falling edge of WAKE,
-  // and DEC counts only from the second falling edge of WAKE.
+  // CKE rises on the second rising edge after EN and PORB are both high, PRE on the first
+  // falling edge of WAKE, and DEC counts only from the second falling edge of WAKE.
   state_t state = OFF;
-  int     rises_since_enable = 0;
+  int     rises_since_release = 0;
   int     wake_falls = 0;
 
   function automatic logic [3:0] expected();
     expected = {state != OFF, state == WAKE && wake_falls > 0, state == RUNNING, state == RUNNING};
+  endfunction
+
+  function automatic bit table_state();
+    case ({CKE, PRE, RUN, PG})
+      4'b0000, 4'b1000, 4'b1100, 4'b1011: table_state = 1'b1;
+      default: table_state = 1'b0;
+    endcase
+  endfunction
+
+  function automatic bit full_run();
+    full_run = {CKE, PRE, RUN} === 3'b101;
   endfunction
 
   task automatic compare(input string where);
@@ -112,30 +132,33 @@ module sequencer_tb;
                      table_outputs[0]));
   endtask
 
-  always @(negedge enable) begin
+  always @(negedge released) begin
     state = OFF;
-    rises_since_enable = 0;
+    rises_since_release = 0;
     wake_falls = 0;
     decisions_this_wake = 0;
   end
 
-  always @(posedge clock) if (enable) begin
+  // With EN high and PORB low the model stays in OFF
+  always @(posedge clock) if (enable && checking) begin
     compare("before a rising edge");
-    if (rises_since_enable < 2)
-      rises_since_enable++;
-    if (rises_since_enable == 2 && state == OFF)
-      state = WAKE;
-    #1 if (enable) compare("after a rising edge");
+    if (porb) begin
+      if (rises_since_release < 2)
+        rises_since_release++;
+      if (rises_since_release == 2 && state == OFF)
+        state = WAKE;
+    end
+    #1 if (enable && checking) compare("after a rising edge");
   end
 
-  always @(negedge clock) if (enable) begin
+  always @(negedge clock) if (enable && checking) begin
     compare("before a falling edge");
     if (state == WAKE) begin
       if (wake_falls > 0 && decision === 1'b1)
         state = RUNNING;
       wake_falls++;
     end
-    #1 if (enable) compare("after a falling edge");
+    #1 if (enable && checking) compare("after a falling edge");
   end
 
   // Asynchronous return to OFF
@@ -146,11 +169,18 @@ module sequencer_tb;
       fail($sformatf("EN low for 0.2 ns, CKE PRE RUN PG = %b %b %b %b", CKE, PRE, RUN, PG));
   end
 
+  always @(negedge porb) begin
+    #0.2;
+    checks++;
+    if ({CKE, PRE, RUN, PG} !== 4'b0000)
+      fail($sformatf("PORB low for 0.2 ns, CKE PRE RUN PG = %b %b %b %b", CKE, PRE, RUN, PG));
+  end
+
   // PRE and RUN apart, PG equal to RUN
   logic overlap_seen = 1'b0, power_good_seen = 1'b0;
 
   always #0.1 begin
-    if (PRE === 1'b1 && RUN === 1'b1) begin
+    if (checking && PRE === 1'b1 && RUN === 1'b1) begin
       if (!overlap_seen) fail("PRE and RUN high together");
       overlap_seen = 1'b1;
     end else
@@ -164,13 +194,35 @@ module sequencer_tb;
 
   // RUN only after a decision of this wake that found the tap high
   always @(posedge RUN)
-    if (decisions_this_wake == 0 || decision !== 1'b1)
+    if (checking && (decisions_this_wake == 0 || decision !== 1'b1))
       fail($sformatf("RUN rose after %0d decisions of this wake with DEC = %b",
                      decisions_this_wake, decision));
 
-  // Sequencer clock stopped in RUN
+  // Sequencer clock stopped in the full RUN state and nowhere else
+  // The check that the clock passes is off while the testbench forces the gate's enable.
+  bit gate_forced = 1'b0;
+
   always @(posedge dut.clock)
-    if (RUN === 1'b1) fail("the sequencer's clock ran in RUN");
+    if (full_run()) fail("the sequencer's clock ran in RUN");
+
+  always @(posedge clock) if (!gate_forced) begin
+    bit stop;
+    stop = full_run();
+    #0.01;
+    checks++;
+    if (!stop && dut.clock !== 1'b1)
+      fail($sformatf("the sequencer's clock stopped with CKE PRE RUN = %b %b %b", CKE, PRE, RUN));
+  end
+
+  // A state outside the table must be left within a few edges of a forced start
+  int illegal_edges = 0;
+
+  always @(clock) if (enable === 1'b1 && !table_state()) begin
+    illegal_edges++;
+    if (illegal_edges == SETTLE_EDGES + 1)
+      fail($sformatf("CKE PRE RUN PG = %b %b %b %b, outside the state table after %0d edges",
+                     CKE, PRE, RUN, PG, SETTLE_EDGES));
+  end
 
   // Stimulus helpers
   task automatic at_phase(input real phase);
@@ -196,7 +248,7 @@ module sequencer_tb;
       #1;
       if (CKE === 1'b1) return;
     end
-    fail("CKE not high within 4 cycles of EN");
+    fail("CKE not high within 4 cycles of the reset release");
   endtask
 
   // Power-down that long has drained the output
@@ -209,12 +261,51 @@ module sequencer_tb;
   // while the comparator is still deciding
   real phases[7] = '{0.2, 3.0, 12.5, 24.8, 25.2, 37.5, 49.8};
 
+  // Start from a forced flop state with EN high
+  // The gate's latch is set by forcing its enable through the low phase before the start, and
+  // it holds that value through the high phase. Forced variables keep their value on release.
+  // A force takes static variables only, so the task copies its arguments into these.
+  logic forced_first, forced_second, forced_precharge, forced_running, forced_gate;
+
+  task automatic start_from(input logic [3:0] flops, input real phase, input logic gate_open);
+    checking = 1'b0;
+    {forced_first, forced_second, forced_precharge, forced_running} = flops;
+    forced_gate = gate_open;
+    at_phase(37.5);
+    enable = 1'b1;
+    gate_forced = 1'b1;
+    force dut.clock_gate.GATE = forced_gate;
+    at_phase(phase);
+    force dut.sync_first = forced_first;
+    force dut.sync_second = forced_second;
+    force dut.precharge = forced_precharge;
+    force dut.running = forced_running;
+    release dut.sync_first;
+    release dut.sync_second;
+    release dut.precharge;
+    release dut.running;
+    release dut.clock_gate.GATE;
+    gate_forced = 1'b0;
+    illegal_edges = 0;
+    decisions_this_wake = 0;
+  endtask
+
+  // Reference model set from the outputs once the forced state has settled
+  task automatic follow_outputs();
+    if (!table_state() || CKE !== 1'b1)
+      fail($sformatf("CKE PRE RUN PG = %b %b %b %b four cycles after the start", CKE, PRE, RUN, PG));
+    state = RUN === 1'b1 ? RUNNING : CKE === 1'b1 ? WAKE : OFF;
+    rises_since_release = CKE === 1'b1 ? 2 : 0;
+    wake_falls = PRE === 1'b1 ? 1 : 0;
+    checking = 1'b1;
+  endtask
+
   // Watchdog
   // A sequencer that never leaves a state would stall the stimulus, so the run ends here
   // with a failure of its own after far more cycles than the cases need.
   initial begin
-    #(5000 * PERIOD);
-    fail("the cases did not finish within 5000 cycles");
+    #(40000 * PERIOD);
+    fail("the cases did not finish within 40000 cycles");
     $display("failures = %0d", failures);
     $finish;
   end
@@ -301,6 +392,113 @@ module sequencer_tb;
         drain();
       end
     end
+
+    // Power-on reset with EN high
+    foreach (phases[index]) begin
+      real phase;
+      phase = phases[index];
+
+      case_name = $sformatf("PORB pulse in OFF at %0.1f ns", phase);
+      at_phase(37.5);
+      enable = 1'b1;
+      at_phase(phase);
+      porb = 1'b0;
+      #(0.4 * PERIOD);
+      porb = 1'b1;
+      wait_for_wake();
+      wait_for_run(60);
+      cycles(3);
+      at_phase(37.5);
+      enable = 1'b0;
+      drain();
+
+      for (int wake_cycles = 0; wake_cycles < 3; wake_cycles++) begin
+        case_name = $sformatf("PORB low in WAKE after %0d cycles at %0.1f ns", wake_cycles, phase);
+        at_phase(37.5);
+        enable = 1'b1;
+        wait_for_wake();
+        cycles(wake_cycles);
+        at_phase(phase);
+        porb = 1'b0;
+        cycles(2);
+        at_phase(phase);
+        porb = 1'b1;
+        wait_for_wake();
+        wait_for_run(60);
+        cycles(3);
+        at_phase(37.5);
+        enable = 1'b0;
+        drain();
+      end
+
+      case_name = $sformatf("PORB low in RUN at %0.1f ns", phase);
+      at_phase(37.5);
+      enable = 1'b1;
+      wait_for_run(60);
+      cycles(5);
+      at_phase(phase);
+      porb = 1'b0;
+      cycles(2);
+      at_phase(phase);
+      porb = 1'b1;
+      wait_for_run(10);
+      cycles(5);
+
+      case_name = $sformatf("short PORB pulse in RUN at %0.1f ns", phase);
+      at_phase(phase);
+      porb = 1'b0;
+      #(0.4 * PERIOD);
+      porb = 1'b1;
+      wait_for_run(10);
+      cycles(5);
+      at_phase(37.5);
+      enable = 1'b0;
+      drain();
+
+      case_name = $sformatf("PORB low as EN rises at %0.1f ns", phase);
+      porb = 1'b0;
+      at_phase(phase);
+      enable = 1'b1;
+      cycles(3);
+      at_phase(phase);
+      porb = 1'b1;
+      wait_for_wake();
+      wait_for_run(60);
+      cycles(3);
+      at_phase(37.5);
+      enable = 1'b0;
+      drain();
+    end
+
+    // Every flop state with EN high, PORB held high or pulsed low at the start
+    // The latch is transparent while CLK is low, so both of its states are run only from
+    // a start in the high phase.
+    for (int pulse = 0; pulse < 2; pulse++)
+      for (int flops = 0; flops < 16; flops++)
+        foreach (phases[index])
+          for (int gate_open = 0; gate_open < 2; gate_open++) begin
+            if (phases[index] >= PERIOD / 2 && !gate_open) continue;
+            case_name = $sformatf("flops %b, gate latch %0d, start at %0.1f ns", flops[3:0],
+                                  gate_open, phases[index]);
+            if (pulse) case_name = {case_name, ", PORB pulse"};
+            start_from(flops[3:0], phases[index], gate_open[0]);
+            if (pulse) begin
+              porb = 1'b0;
+              #0.2;
+              checking = 1'b1;
+              #(PERIOD - 0.2);
+              porb = 1'b1;
+            end else begin
+              cycles(4);
+              at_phase(3.0);
+              follow_outputs();
+            end
+            wait_for_run(60);
+            cycles(5);
+            at_phase(37.5);
+            enable = 1'b0;
+            drain();
+          end
 
     // Overload: a load beyond the precharge current holds WAKE with PG low until it falls
     case_name = "overload held";
