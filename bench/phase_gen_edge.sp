@@ -23,7 +23,9 @@ xboutn outn_s 0 0 vbench vbench outn sky130_fd_sc_hd__buf_1
 xboutp 0 0 0 vbench vbench outp sky130_fd_sc_hd__buf_1
 xbpre 0 0 0 vbench vbench pre sky130_fd_sc_hd__buf_1
 
-xpg clk cke run pre outp outn dec cclk ser serb par preh VCTL VIN 0 phase_gen
+xpg clk cke run pre outp outn dec cclk ser serb par preh porb VCTL VIN 0 phase_gen
+* PORB loaded by one kit gate on VCTL, as the sequencer loads it in the macro
+xporb porb 0 0 VCTL VCTL porb_load sky130_fd_sc_hd__inv_1
 
 * next stage as kit devices: the power stage's switches, gate boost and flying halves, and the
 * precharge gate driver with the switch gate it drives (sizes follow precharge.sch)

@@ -16,7 +16,9 @@ vpre pre_s 0 pwl(0 0 100n 0 100.2n {vdd})
 xbcke cke_s 0 0 vbench vbench cke sky130_fd_sc_hd__buf_1
 xbpre pre_s 0 0 vbench vbench pre sky130_fd_sc_hd__buf_1
 xbzero 0 0 0 vbench vbench zero sky130_fd_sc_hd__buf_1
-xpg zero cke zero pre zero zero dec cclk ser serb par preh VCTL VIN 0 phase_gen
+xpg zero cke zero pre zero zero dec cclk ser serb par preh porb VCTL VIN 0 phase_gen
+* PORB loaded by one kit gate on VCTL, as the sequencer loads it in the macro
+xporb porb 0 0 VCTL VCTL porb_load sky130_fd_sc_hd__inv_1
 xsw ser serb par par par 0 VIN vstage 0 power_stage
 vstage vstage 0 1.2
 

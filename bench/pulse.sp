@@ -37,7 +37,9 @@ rref vref_s vref 10k
 cref vref 0 2p
 xcmp tap vref cclk outp outn VCTL 0 comparator
 
-xpg clki cke run zero outp outn dec cclk ser serb par preh VCTL VDRV 0 phase_gen
+xpg clki cke run zero outp outn dec cclk ser serb par preh porb VCTL VDRV 0 phase_gen
+* PORB loaded by one kit gate on VCTL, as the sequencer loads it in the macro
+xporb porb 0 0 VCTL VCTL porb_load sky130_fd_sc_hd__inv_1
 xpre preh VIN VOUT 0 precharge
 xdut ser serb par par par 0 VIN VOUT 0 power_stage
 

@@ -53,6 +53,7 @@ set width(m2) 0.16
 set width(m3) 0.34
 set width(m3v) 0.34
 set width(drop) 0.16
+set width(v1) 0
 set width(v2) 0
 
 # device placement: instance, device, w, l, x, y (ring centre), and the ring bottom
@@ -61,6 +62,9 @@ set width(v2) 0
 # right. Its pull-downs on ls_pre and ls_ser sit in the channel over their own latch nets,
 # so that those nets gain no long wire, and the guard wire steps up to a second track at
 # 72 um to stay clear of OUTP.
+# The power-on reset's four devices sit in the empty channel over the guard, on straps of
+# their own, so that the block keeps its width. The thin keeper and capacitor have a well
+# apart from MPORP's, 2.46 um away, so that the thick-oxide marker stays off them.
 set devices {
     {x23_m3 nfet_g5v0d10v5 4 0.5 3.665 4.81}
     {x23_m4 nfet_g5v0d10v5 4 0.5 5.835 4.81}
@@ -118,6 +122,10 @@ set devices {
     {xmgcq nfet_g5v0d10v5 2 2 158.585 3.81}
     {xmgpre nfet_g5v0d10v5 0.42 0.5 10.5 13.02 12}
     {xmgser nfet_g5v0d10v5 0.42 0.5 45.7 13.02 12}
+    {xmpork pfet_01v8_hvt 0.42 4 145.59 21.865 21}
+    {xmporc pfet_01v8 1 1 149.52 22.155 21}
+    {xmporp pfet_g5v0d10v5 1 0.5 155.0 22.335 21}
+    {xmporn nfet_g5v0d10v5 1 0.5 159.3 22.31 21}
 }
 
 # cell row: instance, cell, x
@@ -143,8 +151,8 @@ set row {
     {tap3 sky130_fd_sc_hd__tapvpwrvgnd_1 41.4}
     {x13 sky130_fd_sc_hd__and2b_1 41.86}
     {fill8 sky130_fd_sc_hd__fill_2 44.62}
-    {x14 sky130_fd_sc_hd__nor2_1 45.54}
-    {fill9 sky130_fd_sc_hd__fill_2 46.92}
+    {x14 sky130_fd_sc_hd__nor3_1 45.54}
+    {fill9 sky130_fd_sc_hd__fill_1 47.38}
     {x20 sky130_fd_sc_hd__and2_1 47.84}
     {fill10 sky130_fd_sc_hd__fill_2 50.14}
     {x15 sky130_fd_sc_hd__nor2_1 51.06}
@@ -160,8 +168,8 @@ set row {
     {tap6 sky130_fd_sc_hd__tapvpwrvgnd_1 72.22}
     {x18 sky130_fd_sc_hd__nor2_1 72.68}
     {fill15 sky130_fd_sc_hd__fill_2 74.06}
-    {x19 sky130_fd_sc_hd__nor2_1 74.98}
-    {fill16 sky130_fd_sc_hd__fill_2 76.36}
+    {x19 sky130_fd_sc_hd__nor3_1 74.98}
+    {fill16 sky130_fd_sc_hd__fill_1 76.82}
     {x12 sky130_fd_sc_hd__and4_1 77.28}
     {fill17 sky130_fd_sc_hd__fill_2 80.5}
     {x16 sky130_fd_sc_hd__and4b_1 81.42}
@@ -179,13 +187,15 @@ set row {
     {fill22 sky130_fd_sc_hd__fill_2 105.34}
     {xda3 sky130_fd_sc_hd__and2_1 106.26}
     {fill23 sky130_fd_sc_hd__fill_8 108.56}
-    {fill24 sky130_fd_sc_hd__fill_8 112.24}
+    {fill24 sky130_fd_sc_hd__fill_2 112.24}
+    {xpor2 sky130_fd_sc_hd__inv_1 113.16}
+    {xpor1 sky130_fd_sc_hd__inv_1 114.54}
     {tap9 sky130_fd_sc_hd__tapvpwrvgnd_1 115.92}
 }
 
 # nets, each a trunk {net m3 x1 x2 y} with branches {net m2 x y_pin y_trunk contact},
 # a few drain bridges and straps {net m1 x1 x2 y}, drops to the bottom edge {net m3v x y1 y2},
-# source drops between two first-metal straps {net drop x y1 y2} and lone vias {net v2 x y}
+# source drops between two first-metal straps {net drop x y1 y2} and lone vias {net v1 x y} and {net v2 x y}
 # Device nets run on low tracks over their own cluster, two channel pitches apart.
 # Of the two nets on a device's gate and drain one takes a low track, because their
 # side-by-side branches were most of the load. Neighbouring trunks are chosen to switch
@@ -363,11 +373,13 @@ set wires {
     {guard_sense m2 132.27 2.865 12.6 via1}
     {guard_sense m2 149.55 3.155 12.6 via1}
     {guard_sense m2 151.325 3.93 12.6 gate}
-    {guard_b m3 137.77 158.755 14.2}
+    {guard_b m3 137.77 159.47 14.2}
     {guard_b m2 137.94 2.865 14.2 via1}
     {guard_b m2 139.715 3.975 14.2 gate}
     {guard_b m2 151.72 3.155 14.2 via1}
     {guard_b m2 158.585 4.93 14.2 gate}
+    {guard_b m2 155.0 22.975 14.2 gate}
+    {guard_b m2 159.3 22.93 14.2 gate}
     {guard m3 10.33 72.5 19.0}
     {guard m2 10.5 13.35 19.0 gate}
     {guard m2 45.7 13.35 19.0 gate}
@@ -440,10 +452,10 @@ set wires {
     {par_cmdb m3 48.835 78.51 27.07}
     {par_cmdb m2 49.005 35.27 27.07 pin}
     {par_cmdb m2 72.94 35.27 27.07 pin}
-    {par_cmdb m2 75.67 35.27 27.07 pin}
+    {par_cmdb m2 76.135 35.65 27.07 pin}
     {par_cmdb m2 78.34 34.97 27.07 pin}
-    {par_set m3 75.93 85.1 31.87}
-    {par_set m2 76.1 35.27 31.87 pin}
+    {par_set m3 76.43 85.1 31.87}
+    {par_set m2 76.6 35.27 31.87 pin}
     {par_set m2 84.93 35.22 31.87 pin}
     {req m3 41.06 88.02 26.27}
     {req m2 41.23 35.27 26.27 pin}
@@ -451,11 +463,11 @@ set wires {
     {req m2 77.485 35.47 26.27 pin}
     {req m2 81.69 35.37 26.27 pin}
     {req m2 87.85 35.87 26.27 pin}
-    {ser_clear m3 44.26 46.83 27.07}
+    {ser_clear m3 44.26 47.33 27.07}
     {ser_clear m2 44.43 35.27 27.07 pin}
-    {ser_clear m2 46.66 35.27 27.07 pin}
-    {ser_cmd m3 46.06 51.49 28.67}
-    {ser_cmd m2 46.23 35.27 28.67 pin}
+    {ser_clear m2 47.16 35.27 27.07 pin}
+    {ser_cmd m3 46.525 51.49 28.67}
+    {ser_cmd m2 46.695 35.65 28.67 pin}
     {ser_cmd m2 48.24 35.27 28.67 pin}
     {ser_cmd m2 51.32 35.27 28.67 pin}
     {ser_cmdb m3 45.63 83.25 27.87}
@@ -482,6 +494,25 @@ set wires {
     {ser_set m3 52.01 80.455 29.47}
     {ser_set m2 52.18 35.27 29.47 pin}
     {ser_set m2 80.285 35.47 29.47 pin}
+
+    {por_sense m3 114.855 159.865 25.0}
+    {por_sense m2 115.025 35.27 25.0 pin}
+    {por_sense m2 147.735 21.685 25.0 via1}
+    {por_sense m2 149.52 22.795 25.0 gate}
+    {por_sense m2 155.395 22.155 25.0 via1}
+    {por_sense m2 159.695 22.155 25.0 via1}
+    {PORB m3 0 145.76 33.47}
+    {PORB m2 113.645 35.27 33.47 pin}
+    {PORB m2 115.475 35.65 33.47 pin}
+    {PORB m2 145.59 22.215 33.47 gate}
+    {por m3 46.11 114.265 21.0}
+    {por m2 46.28 35.27 21.0 pin}
+    {por m2 75.72 35.27 21.0 pin}
+    {por m2 114.095 35.27 21.0 pin}
+    {VCTL m1 142.79 156.21 21.0}
+    {VCTL m2 146.6 21.0 9.4 via1}
+    {VSS m1 158.09 162.02 21.0}
+    {VSS v1 161.89 21.0}
 }
 
 # supply straps on the ring bottoms: net, x1, x2
@@ -569,6 +600,11 @@ set sources {
     {VSS 159.615 2 159.845 2.655}
     {VSS 9.99 12 10.22 12.655}
     {VSS 45.19 12 45.42 12.655}
+    {VCTL 143.33 21 143.56 21.475}
+    {VCTL 148.76 21 148.99 21.475}
+    {VCTL 150.05 21 150.28 21.475}
+    {VCTL 154.49 21 154.72 21.655}
+    {VSS 158.79 21 159.02 21.655}
 }
 
 # floorplan
@@ -578,7 +614,7 @@ set row_y 34.07
 set row_left 4.14
 set row_right 116.38
 set right 162.69
-set trunks [dict create CLK 31.07 CKE 26.6 RUN 25.1 PRE 23.6 OUTP 20.6 OUTN 22.1 DEC 28.1 CCLK 29.6 ser_go 11.0 ls_ser 9.4 ser_cmd 28.67 par_cmd 19.0]
+set trunks [dict create CLK 31.07 CKE 26.6 RUN 25.1 PRE 23.6 OUTP 20.6 OUTN 22.1 DEC 28.1 CCLK 29.6 PORB 33.47 ser_go 11.0 ls_ser 9.4 ser_cmd 28.67 par_cmd 19.0]
 # outputs leave by the bottom edge: net, x and y of a via on the driver's drain branch
 set bottom_ports {
     {SER 43.93 4.255}
@@ -586,7 +622,7 @@ set bottom_ports {
     {PAR 97.85 5.255}
     {PREH 29.31 4.255}
 }
-set probe_x [dict create ser_go 36.855 ls_ser 39.42 ser_cmd 46.06 par_cmd 73.2]
+set probe_x [dict create ser_go 36.855 ls_ser 39.42 ser_cmd 46.525 par_cmd 73.2]
 
 load phase_gen -silent
 box values 0 0 0 0
@@ -682,6 +718,10 @@ foreach entry $wires {
             contact via1 $x $y1
             contact via1 $x $y2
         }
+        v1 {
+            lassign $entry net kind x y
+            contact via1 $x $y
+        }
         v2 {
             lassign $entry net kind x y
             contact via2 $x $y
@@ -708,6 +748,9 @@ foreach entry $bottom_ports {
     port_label $net $index metal3 [expr {$x - 0.17}] -0.85 [expr {$x + 0.17}] -0.51
     incr index
 }
+set y [dict get $trunks PORB]
+port_label PORB $index metal3 0 [expr {$y - 0.17}] 0.34 [expr {$y + 0.17}]
+incr index
 port_label VCTL $index metal2 0.55 [expr {$vpwr - 1.0}] 1.05 [expr {$vpwr - 0.5}]
 port_label VIN [incr index] metal2 2.0 -0.05 3.0 0.45
 port_label VSS [incr index] metal2 [expr {$right - 1.05}] 3.0 [expr {$right - 0.55}] 3.5

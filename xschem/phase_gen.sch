@@ -19,6 +19,7 @@ C {devices/opin.sym} 900 550 0 0 {name=p_SER lab=SER}
 C {devices/opin.sym} 900 950 0 0 {name=p_SERB lab=SERB}
 C {devices/opin.sym} 900 1350 0 0 {name=p_PAR lab=PAR}
 C {devices/opin.sym} 660 1750 0 0 {name=p_PREH lab=PREH}
+C {devices/opin.sym} 2400 1650 0 0 {name=p_PORB lab=PORB}
 C {devices/iopin.sym} -1300 -280 0 1 {name=p_VCTL lab=VCTL}
 C {devices/iopin.sym} 400 400 0 1 {name=p_VIN lab=VIN}
 C {devices/iopin.sym} -1300 80 0 1 {name=p_VSS lab=VSS}
@@ -197,7 +198,8 @@ C {devices/lab_wire.sym} -460 300 0 0 {name=l36 lab=ser_off_d2}
 N -320 280 -280 280 {lab=ser_off_late}
 C {devices/lab_pin.sym} -280 280 0 1 {name=l37 lab=ser_off_late}
 
-T {series command, set once PAR is confirmed off, released only once SER is confirmed on} -1240 780 0 0 0.2 0.2 {}
+T {series command, set once PAR is confirmed off, released only once SER is confirmed on,
+held clear by the power-on reset} -1240 760 0 0 0.2 0.2 {}
 C {sky130_stdcells/and4_1.sym} -1000 900 0 0 {name=x12 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 N -1060 840 -1100 840 {lab=req}
 C {devices/lab_pin.sym} -1100 840 0 0 {name=l38 lab=req}
@@ -212,20 +214,22 @@ N -1060 1040 -1100 1040 {lab=req}
 C {devices/lab_pin.sym} -1100 1040 0 0 {name=l42 lab=req}
 N -1060 1080 -1100 1080 {lab=ser_on}
 C {devices/lab_pin.sym} -1100 1080 0 0 {name=l43 lab=ser_on}
-C {sky130_stdcells/nor2_1.sym} -750 1040 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor3_1.sym} -750 1040 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nor2_1.sym} -750 920 0 0 {name=x15 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 N -940 900 -810 900 {lab=ser_set}
 C {devices/lab_wire.sym} -880 900 0 0 {name=l44 lab=ser_set}
 N -940 1060 -880 1060 {lab=ser_clear}
-N -880 1060 -880 1020 {lab=ser_clear}
-N -880 1020 -810 1020 {lab=ser_clear}
-C {devices/lab_wire.sym} -840 1020 0 0 {name=l45 lab=ser_clear}
+N -880 1060 -880 1000 {lab=ser_clear}
+N -880 1000 -810 1000 {lab=ser_clear}
+C {devices/lab_wire.sym} -840 1000 0 0 {name=l45 lab=ser_clear}
+N -810 1040 -850 1040 {lab=por}
+C {devices/lab_pin.sym} -850 1040 0 0 {name=l89 lab=por}
 N -690 920 -650 920 {lab=ser_cmdb}
 N -650 920 -560 920 {lab=ser_cmdb}
 N -650 920 -650 1110 {lab=ser_cmdb}
 N -650 1110 -840 1110 {lab=ser_cmdb}
-N -840 1110 -840 1060 {lab=ser_cmdb}
-N -840 1060 -810 1060 {lab=ser_cmdb}
+N -840 1110 -840 1080 {lab=ser_cmdb}
+N -840 1080 -810 1080 {lab=ser_cmdb}
 C {devices/lab_pin.sym} -560 920 0 1 {name=l46 lab=ser_cmdb}
 N -690 1040 -670 1040 {lab=ser_cmd}
 N -670 1040 -670 980 {lab=ser_cmd}
@@ -234,7 +238,8 @@ N -830 980 -830 940 {lab=ser_cmd}
 N -830 940 -810 940 {lab=ser_cmd}
 C {devices/lab_wire.sym} -740 980 0 0 {name=l47 lab=ser_cmd}
 
-T {parallel command, set once SER is confirmed off, released only once PAR is confirmed on} -1240 1180 0 0 0.2 0.2 {}
+T {parallel command, set once SER is confirmed off, released only once PAR is confirmed on,
+held set by the power-on reset} -1240 1160 0 0 0.2 0.2 {}
 C {sky130_stdcells/and4b_1.sym} -1000 1300 0 0 {name=x16 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 N -1060 1240 -1100 1240 {lab=req}
 C {devices/lab_pin.sym} -1100 1240 0 0 {name=l48 lab=req}
@@ -250,9 +255,13 @@ C {devices/lab_pin.sym} -1100 1440 0 0 {name=l52 lab=fb_par}
 N -1060 1480 -1100 1480 {lab=req}
 C {devices/lab_pin.sym} -1100 1480 0 0 {name=l53 lab=req}
 C {sky130_stdcells/nor2_1.sym} -750 1440 0 0 {name=x18 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/nor2_1.sym} -750 1320 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
-N -940 1300 -810 1300 {lab=par_set}
-C {devices/lab_wire.sym} -880 1300 0 0 {name=l54 lab=par_set}
+C {sky130_stdcells/nor3_1.sym} -750 1320 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
+N -940 1300 -880 1300 {lab=par_set}
+N -880 1300 -880 1280 {lab=par_set}
+N -880 1280 -810 1280 {lab=par_set}
+C {devices/lab_wire.sym} -840 1280 0 0 {name=l54 lab=par_set}
+N -810 1320 -850 1320 {lab=por}
+C {devices/lab_pin.sym} -850 1320 0 0 {name=l90 lab=por}
 N -940 1460 -880 1460 {lab=par_clear}
 N -880 1460 -880 1420 {lab=par_clear}
 N -880 1420 -810 1420 {lab=par_clear}
@@ -267,8 +276,8 @@ C {devices/lab_pin.sym} -560 1320 0 1 {name=l56 lab=par_cmdb}
 N -690 1440 -670 1440 {lab=par_cmd}
 N -670 1440 -670 1380 {lab=par_cmd}
 N -670 1380 -830 1380 {lab=par_cmd}
-N -830 1380 -830 1340 {lab=par_cmd}
-N -830 1340 -810 1340 {lab=par_cmd}
+N -830 1380 -830 1360 {lab=par_cmd}
+N -830 1360 -810 1360 {lab=par_cmd}
 C {devices/lab_wire.sym} -740 1380 0 0 {name=l57 lab=par_cmd}
 
 T {a series command waits
@@ -570,3 +579,55 @@ T {minimum; leaks pA when off, and
 the node it holds is low at rest} 3160 470 0 0 0.2 0.2 {}
 T {as MGSER} 3160 670 0 0 0.2 0.2 {}
 T {as MGSER} 3160 870 0 0 0.2 0.2 {}
+
+T {Power-on reset: PORB is low until VCTL has released the guard with VIN up} 1100 1300 0 0 0.3 0.3 {}
+N 1100 1450 1960 1450 {lab=VCTL}
+C {devices/lab_pin.sym} 1100 1450 0 0 {name=lp1 lab=VCTL}
+N 1100 1850 1400 1850 {lab=VSS}
+C {devices/lab_pin.sym} 1100 1850 0 0 {name=lp2 lab=VSS}
+N 1160 1650 1260 1650 {lab=guard_b}
+C {devices/lab_pin.sym} 1160 1650 0 0 {name=lp3 lab=guard_b}
+N 1260 1550 1260 1750 {lab=guard_b}
+N 1260 1550 1300 1550 {lab=guard_b}
+N 1260 1750 1300 1750 {lab=guard_b}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 1550 0 0 {name=MPORP W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1340 1520 1340 1450 {lab=VCTL}
+N 1340 1550 1380 1550 {lab=VCTL}
+N 1380 1550 1380 1450 {lab=VCTL}
+T {strong, holds the reset while VCTL
+rises through 1.0 to 1.3 V and the
+guard has not yet released} 1400 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 1750 0 0 {name=MPORN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1340 1780 1340 1850 {lab=VSS}
+N 1340 1750 1380 1750 {lab=VSS}
+N 1380 1750 1380 1850 {lab=VSS}
+T {releases the reset once
+guard_b is at VIN} 1400 1760 0 0 0.2 0.2 {}
+N 1340 1580 1340 1720 {lab=por_sense}
+N 1340 1650 1980 1650 {lab=por_sense}
+C {devices/lab_wire.sym} 1500 1650 0 0 {name=lp4 lab=por_sense}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1680 1550 0 0 {name=MPORK W=0.42 L=4 nf=1 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1700 1520 1700 1450 {lab=VCTL}
+N 1700 1550 1740 1550 {lab=VCTL}
+N 1740 1550 1740 1450 {lab=VCTL}
+N 1700 1580 1700 1650 {lab=por_sense}
+N 1620 1550 1660 1550 {lab=PORB}
+C {devices/lab_pin.sym} 1620 1550 0 0 {name=lp5 lab=PORB}
+T {weak keeper for low VCTL, so
+long that MPORN overrides it at once} 1560 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1550 0 0 {name=MPORC W=1 L=1 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 1900 1520 1900 1450 {lab=VCTL}
+N 1900 1550 1940 1550 {lab=VCTL}
+N 1900 1580 1940 1580 {lab=VCTL}
+N 1940 1580 1940 1450 {lab=VCTL}
+N 1820 1550 1860 1550 {lab=por_sense}
+N 1820 1550 1820 1650 {lab=por_sense}
+T {couples por_sense up
+with VCTL at power-up} 1960 1480 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2020 1650 0 0 {name=xpor1 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
+N 2060 1650 2400 1650 {lab=PORB}
+N 2140 1650 2140 1750 {lab=PORB}
+N 2140 1750 2200 1750 {lab=PORB}
+C {sky130_stdcells/inv_1.sym} 2240 1750 0 0 {name=xpor2 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
+N 2280 1750 2340 1750 {lab=por}
+C {devices/lab_pin.sym} 2340 1750 0 1 {name=lp6 lab=por}
