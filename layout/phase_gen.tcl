@@ -62,9 +62,11 @@ set width(v2) 0
 # right. Its pull-downs on ls_pre and ls_ser sit in the channel over their own latch nets,
 # so that those nets gain no long wire, and the guard wire steps up to a second track at
 # 72 um to stay clear of OUTP.
-# The power-on reset's four devices sit in the empty channel over the guard, on straps of
+# The power-on reset's devices sit in the empty channel over the guard, on straps of
 # their own, so that the block keeps its width. The thin keeper and capacitor have a well
 # apart from MPORP's, 2.46 um away, so that the thick-oxide marker stays off them.
+# PORB's capacitor MPORD is thin as well and sits higher in the channel, over MPORN, with
+# its ring 1.97 um clear of the marker and its strap on the VSS bus at the right edge.
 set devices {
     {x23_m3 nfet_g5v0d10v5 4 0.5 3.665 4.81}
     {x23_m4 nfet_g5v0d10v5 4 0.5 5.835 4.81}
@@ -126,6 +128,7 @@ set devices {
     {xmporc pfet_01v8 1 1 149.52 22.155 21}
     {xmporp pfet_g5v0d10v5 1 0.5 155.0 22.335 21}
     {xmporn nfet_g5v0d10v5 1 0.5 159.3 22.31 21}
+    {xmpord nfet_01v8 2 2 159.3 27.63 26}
 }
 
 # cell row: instance, cell, x
@@ -501,10 +504,11 @@ set wires {
     {por_sense m2 149.52 22.795 25.0 gate}
     {por_sense m2 155.395 22.155 25.0 via1}
     {por_sense m2 159.695 22.155 25.0 via1}
-    {PORB m3 0 145.76 33.47}
+    {PORB m3 0 159.47 33.47}
     {PORB m2 113.645 35.27 33.47 pin}
     {PORB m2 115.475 35.65 33.47 pin}
     {PORB m2 145.59 22.215 33.47 gate}
+    {PORB m2 159.3 28.75 33.47 gate}
     {por m3 46.11 114.265 21.0}
     {por m2 46.28 35.27 21.0 pin}
     {por m2 75.72 35.27 21.0 pin}
@@ -513,6 +517,8 @@ set wires {
     {VCTL m2 146.6 21.0 9.4 via1}
     {VSS m1 158.09 162.02 21.0}
     {VSS v1 161.89 21.0}
+    {VSS m1 157.5 162.02 26.0}
+    {VSS v1 161.89 26.0}
 }
 
 # supply straps on the ring bottoms: net, x1, x2
@@ -605,6 +611,8 @@ set sources {
     {VCTL 150.05 21 150.28 21.475}
     {VCTL 154.49 21 154.72 21.655}
     {VSS 158.79 21 159.02 21.655}
+    {VSS 158.04 26 158.27 26.475}
+    {VSS 160.33 26 160.56 26.475}
 }
 
 # floorplan

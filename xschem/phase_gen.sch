@@ -628,6 +628,19 @@ C {sky130_stdcells/inv_1.sym} 2020 1650 0 0 {name=xpor1 VGND=VSS VNB=VSS VPB=VCT
 N 2060 1650 2400 1650 {lab=PORB}
 N 2140 1650 2140 1750 {lab=PORB}
 N 2140 1750 2200 1750 {lab=PORB}
+N 2140 1750 2140 1850 {lab=PORB}
+N 2140 1850 2200 1850 {lab=PORB}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 1850 0 0 {name=MPORD W=2 L=2 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N 2240 1820 2280 1820 {lab=VSS}
+N 2240 1850 2280 1850 {lab=VSS}
+N 2280 1820 2280 1920 {lab=VSS}
+N 2240 1880 2240 1920 {lab=VSS}
+N 2180 1920 2280 1920 {lab=VSS}
+C {devices/lab_pin.sym} 2180 1920 0 0 {name=lp7 lab=VSS}
+T {holds PORB low with por_sense while
+VCTL rises, so the reset is asserted
+from about 0.45 V of VCTL without
+relying on wire capacitance} 2300 1840 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2240 1750 0 0 {name=xpor2 VGND=VSS VNB=VSS VPB=VCTL VPWR=VCTL prefix=sky130_fd_sc_hd__}
 N 2280 1750 2340 1750 {lab=por}
 C {devices/lab_pin.sym} 2340 1750 0 1 {name=lp6 lab=por}
