@@ -7,7 +7,7 @@
 * order 2 brings VIN last: VCTL is up from the start and VIN ramps from zero in 0.3 us.
 * start 1 begins in the state that stops the sequencer's clock (RUN high, CKE and PRE low),
 * start 2 in the precharge state (RUN and PRE high, CKE low). Both begin with the series
-* command set, all by .ic.
+* command set and the power-on reset released, all by .ic.
 .param vctl_stand = 0.7
 .param vctl_slew = {vdd / 100n}
 .param stand = 0.1u
@@ -64,9 +64,10 @@ rload load 0 {1.2/iload}
 .ic v(xdut.xsequencer.xpg_sky130_fd_sc_hd__dfrtn_1_q.a_1283_21#)=0
 .ic v(xdut.xsequencer.xclock_gate.a_476_413#)={high}
 .ic v(xdut.xsequencer.xclock_gate.a_642_307#)=0
-* series command set
+* series command set, and the power-on reset started released
 .ic v(xdut.xphase.ser_cmd)={high}
 .ic v(xdut.xphase.ser_cmdb)=0
+.ic v(xdut.xphase.por_sense)=0
 
 * The supply guard starts set, as VIN coming up with VCTL at zero leaves it. The operating
 * point with VCTL standing at 0.7 V would otherwise pick a half-released guard (guard_b near
@@ -82,7 +83,7 @@ rload load 0 {1.2/iload}
 .csparam pre_on = {pre_on}
 .csparam half_high = {high / 2}
 
-.save v(vout) v(pg) v(xdut.xphase.ser_cmd)
+.save v(vout) v(pg) v(xdut.xphase.ser_cmd) v(xdut.xphase.por_sense)
 .save v(xdut.xsequencer.xsync_first_sky130_fd_sc_hd__dfrtp_1_q.a_1108_47#)
 .save v(xdut.xsequencer.xcke_sky130_fd_sc_hd__dfrtp_1_q.a_1108_47#)
 .save v(xdut.xsequencer.xpre_sky130_fd_sc_hd__dfrtn_1_q.a_1108_47#)
@@ -163,6 +164,7 @@ let cke_start = v(xdut.xsequencer.xcke_sky130_fd_sc_hd__dfrtp_1_q.a_1108_47#)[0]
 let pre_start = v(xdut.xsequencer.xpre_sky130_fd_sc_hd__dfrtn_1_q.a_1108_47#)[0]
 let pg_start = v(xdut.xsequencer.xpg_sky130_fd_sc_hd__dfrtn_1_q.a_1108_47#)[0]
 let ser_cmd_start = v(xdut.xphase.ser_cmd)[0]
+let por_sense_start = v(xdut.xphase.por_sense)[0]
 let start_errors = 0
 if sync_first_start gt half_high
   let start_errors = start_errors + 1
@@ -177,6 +179,9 @@ if abs(pg_start - high) gt half_high
   let start_errors = start_errors + 1
 end
 if abs(ser_cmd_start - high) gt half_high
+  let start_errors = start_errors + 1
+end
+if por_sense_start gt half_high
   let start_errors = start_errors + 1
 end
 echo "start_errors = $&start_errors"

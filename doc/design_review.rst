@@ -134,6 +134,11 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - high
      - Regulate records sized by the pulses that they need, and the whole CI run held to 150 core-minutes with the 2:1 rows and the supply-order bench, and to 180 with the 3:2 rows.
      - ``runs/cpu.csv`` and the CPU line that ``.ci/run`` prints at each landing.
+   * - 25
+     - EN high as the supplies rose left the sequencer stuck: no pulses with PG high, or the precharge on.
+     - high
+     - PORB from the guard resets it; its clock stops only in full RUN.
+     - power_on rows, every corner.
 
 A proposal to cut CFLY to 14 pF was not taken, because the specification sets a 20 pF flying capacitor.
 

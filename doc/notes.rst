@@ -45,6 +45,15 @@ Guard too late on the extracted phase generator
 Supply-order bench regulating 28 mV high without a step limit
    With no step limit the 45 us where VCTL is absent are cheap, but with ngspice's default truncation tolerance the output regulated 1.245 to 1.247 V at ff_hot, against 1.217 to 1.224 V with the 0.5 ns limit of the other whole-macro decks (same schematic circuit). The bench runs with trtol 1 and no step limit, and its clock sources carry a pulse count so that they set no breakpoints while VCTL is absent. On the extracted circuit that gave 1.211 to 1.216 V against 1.215 to 1.220 V with a 1 ns limit, at about 2.9 minutes of CPU a corner against about 6 minutes with the 0.5 ns limit.
 
+Power-on reset
+   PORB is a thick-oxide inverter of guard_b on VCTL (MPORP and MPORN, 1/0.5 each), two kit inverters, a weak thin keeper on the reset side (0.42/4) and two gate capacitors: one from the inverter's input to VCTL, so that it rises with VCTL and asserts the reset from about 0.45 V, and one from PORB to VSS, so that PORB stays low with it. guard_b is low while VIN is absent and while the guard is set, so the reset holds whichever supply comes first and releases once the guard does, at 1.28 to 1.42 V of VCTL when VCTL comes last and at 1.19 to 1.46 V of VIN when VIN comes last (sheet, VIN 3.0 V, tt, ss and ff). It does not wait for VIN to reach 3.0 V, because the guard cannot tell where VIN is. MPORP is strong on purpose: after a dip of VCTL to about 0.7 V the reset side may sit released, and MPORP must assert it as VCTL returns through 1.0 to 1.3 V, before the guard releases, which leaves a reset of 14 ns at ss and -40 C. With VIN standing part-way, near 0.8 to 1.0 V, guard_b sits near the inverter's threshold and VCTL supplies up to 0.6 uA through MPORP and 2 uA through the keeper at tt, and 6.9 and 3.2 uA at ff and 85 C (direct-current sweep of the sheet). A dip of VCTL that does not set the guard, which a fall to 0 in 100 ns only does near 0.1 to 0.2 V, leaves the flops as they were and PG as it was.
+
+A first reset that loaded the guard
+   The first cut of the reset passed guard_b into the VCTL domain through a thick NMOS with its gate on VCTL, with a follower on guard_b for the high side. With VIN absent guard_b floats, and the pass device charged it to about 0.7 to 0.9 V from the reset node, which then stayed at 1.5 V at ss and never asserted. With a keeper added, the pass device held guard_b down against the guard's weak 0.42/4 pull-up and the guard never released (design runs of the guard's devices alone). The inverter of guard_b draws nothing from guard_b and needs no pass device.
+
+PORB held low only by its wire
+   On the phase generator's sheet alone PORB rose with VCTL up to 0.70 to 0.98 V, because its only capacitance was to VCTL (the keeper's gate and the first inverter's PMOS drain) while that inverter's NMOS was still off. In the layout its 145 um wire added about 11 fF to VSS and held it low. A 2/2 NMOS gate capacitor from PORB to VSS now does that on the sheet too (PORB at most 0.38 of VCTL from 0.45 V, every corner).
+
 Gap of 0.87 ns at tt
    The feedback inverters trip near a threshold (0.6 to 0.9 V), above the 0.5 V level at which the gap is judged, and the path after them was fast. Each off confirmation (PAR into the series set, SER off into the parallel set) now passes two delay cells ANDed with the undelayed signal, so only its rising edge is late and a gate that turns back on still blocks a new command at once. The phase generator bench then gives a least gap of 1.60 ns at tt and 1.27 ns at ff_hot, both at 3.6 V (``runs/phase_gen_sweeps.md``).
 
@@ -98,6 +107,9 @@ Padding the tie cell
 
 An empty route report
    The flow writes an empty DRC report when routing is clean, so an empty file cannot tell a clean route from a step that never ran. ``rtl/flow/figures.py`` checks the report's count against the final count in the route log.
+
+No reset with EN high as the supplies came up
+   The four flops were reset by EN low alone, and the clock gate's enable was RUN alone. With EN tied high, as an always-on domain often leaves it, the flops came up in any state, and every state with RUN high stopped the sequencer's own clock for good. With CKE also low the comparator was never clocked, so no pulse came, DEC stayed clear and PG read high over an empty output; with PRE high as well, PREH followed PRE and the precharge switch stayed on. The power-on bench (EN high throughout, either supply last, the flops started by .ic in those two states, 3.0 V, 100 uA) on the design of commit 85e62c2 at tt kept the output empty with PG high from the clock-stopping state (0.5 mV 7 us after VIN came last, while the VCTL-last run did not finish in 90 minutes of CPU, its first microsecond holding the output at 3 uV with the series command set), and from the precharge state left PG high from the start and the output at 1.552 V and still rising 1 us after it passed 1.14 V, with either supply last. The phase generator now brings the supply guard's released side down into the VCTL domain as PORB, which resets the sequencer together with EN, and the sequencer stops its clock only in the full RUN state (CKE and RUN high, PRE low), so a state outside the table clears itself within two clock cycles even without the reset. The same bench now gives the output at 1.14 V 1.21 to 2.03 us and PG 1.30 to 2.22 us after the second supply is in range, and 1.190 to 1.219 V after PG, over the three corners (design runs, ``signoff sim``).
 
 Layout
 ------
@@ -197,6 +209,12 @@ A coarser step in the regulate bench
 
 KLU in the pulse bench
    With KLU the single pulse at 3.6 V at tt carried 6.9 % more charge and its series phase grew from 17.2 to 20.3 ns, while the 3.0 and 3.3 V points moved by under 0.1 %. The bench keeps the default solver. The 3.6 V point is sensitive to numerical noise and wants a look when the phase generator is drawn again.
+
+Power-on bench stopped on an unconverged iterate
+   The first power-on bench stopped its record with ``stop when v(vout) > 1.14`` and then on PG. ngspice checks a stop on each Newton iterate, so a step that did not converge could stop the run with the output at 1.06 V, and the point stored at the stop held the unconverged value, so a check of the last point passed too. The bench now stops only on time, every 0.2 us once the supply is in range, reads each check and each measure up to the point before the last, and ends 1 us after PG. At tt that takes about 200 s of CPU a run against about 285 s for a fixed 4 us record.
+
+A half-released guard in the power-on bench's operating point
+   With VIN at 3.0 V and VCTL standing at 0.7 V, the operating point settled the guard half released, with guard_b near 0.7 V, a state that VIN coming up with VCTL at zero never reaches, and the reset never asserted. The bench starts the guard set by .ic.
 
 No CPU time from ngspice
    This ngspice build has no getrusage. Its rusage prints elapsed time, and its analysis time is wall time too (56.4 s against 49.9 s of CPU with the core shared). ``.ci/run`` prints the CPU of all its children from the shell's ``times``, and ``runs/record_cpu.py`` times each tool from the creation of its log to its last write, because signoff writes the deck and the command file when it queues a run.

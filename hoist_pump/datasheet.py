@@ -41,7 +41,7 @@ PINS = [
     ("VREF", "input", "0.8 V", "Reference, seen through 10 kOhm with 2 pF at the pin in every testbench."),
     ("CLK", "input", "VCTL", "20 MHz clock. It keeps running in power-down, and one NAND2 with EN is its only load."),
     ("EN", "input", "VCTL", "Asynchronous enable. Low is power-down."),
-    ("PG", "output", "VCTL", "Power good. High from the end of wake until EN falls."),
+    ("PG", "output", "VCTL", "Power good. High from the end of wake until EN falls or the power-on reset acts."),
 ]
 
 CONDITIONS = [
@@ -830,7 +830,9 @@ comparator's intermediate stage keeps the latch's kickback off the divider. A cu
 precharge path brings an empty output up on wake, and a small synthesised sequencer steps the \
 macro between power-down, wake and run and raises PG once the output is up. VIN and VCTL may come up \
 and go down in either order: while VCTL is absent, a guard in the VIN domain holds the precharge switch and \
-the series switches off."""
+the series switches off. The guard's released side, brought down into the VCTL domain, is the power-on \
+reset, which holds the sequencer in power-down until the guard releases, at about 1.3 to 1.4 V of VCTL or \
+1.2 to 1.5 V of VIN, whichever supply comes last."""
 
 STABILITY = """\
 No stability or start-up row applies. The macro holds no linear feedback amplifier and no \

@@ -7,8 +7,8 @@ xclkgate CLK EN VSS VSS VCTL VCTL clkb sky130_fd_sc_hd__nand2_1
 xclkinv clkb VSS VSS VCTL VCTL clki sky130_fd_sc_hd__clkinv_1
 
 * blocks
-xsequencer clki EN dec cke pre run PG VCTL VSS sequencer
-xphase clki cke run pre outp outn dec cclk ser serb par preh VCTL VIN VSS phase_gen
+xsequencer clki EN porb dec cke pre run PG VCTL VSS sequencer
+xphase clki cke run pre outp outn dec cclk ser serb par preh porb VCTL VIN VSS phase_gen
 xcomparator tap VREF cclk outp outn VCTL VSS comparator
 xdivider VOUT tap VSS divider
 * Both halves run 2:1, so PAR drives S4b, S3a and the 2:1 pair together. S5 is held off
@@ -30,6 +30,7 @@ cwire_ser ser VSS 15f
 cwire_serb serb VSS 15f
 cwire_par par VSS 15f
 cwire_preh preh VSS 10f
+cwire_porb porb VSS 6f
 cwire_vref VREF VSS 8f
 cwire_vout VOUT VSS 60f
 * The tap sees only its own short run to the comparator, to keep the divider's time constants matched.

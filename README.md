@@ -1,6 +1,6 @@
 # hoist-pump
 
-hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200 uA from a 3.0 to 3.6 V battery. It is a 2:1 series-parallel switched-capacitor converter with a 20 pF flying capacitor and an 800 pF output capacitor. The flying capacitor is drawn as two 10 pF halves, each with its own switches, beside the fifth switch and the gate boost that the 3:2 ratio will need, so that the ratio can be added without a new floorplan. A clocked double-tail comparator compares a tap of a 3 MOhm divider on the output with the 0.8 V reference, and at each rising clock edge where the tap is low the stage makes one charge-transfer pulse (pulse-frequency modulation). A current-limited precharge path brings an empty output up on wake, and a small synthesised sequencer steps the macro between power-down, wake and run. The comparator's intermediate stage keeps the latch's kickback off the high-impedance divider. A guard in the phase generator's VIN domain holds the precharge switch and the series switches off while the control rail is absent, so the battery and the control rail may come up and go down in either order. The comparator, the phase generator and the power stage are laid out in Magic and simulated from their extracted layouts.
+hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200 uA from a 3.0 to 3.6 V battery. It is a 2:1 series-parallel switched-capacitor converter with a 20 pF flying capacitor and an 800 pF output capacitor. The flying capacitor is drawn as two 10 pF halves, each with its own switches, beside the fifth switch and the gate boost that the 3:2 ratio will need, so that the ratio can be added without a new floorplan. A clocked double-tail comparator compares a tap of a 3 MOhm divider on the output with the 0.8 V reference, and at each rising clock edge where the tap is low the stage makes one charge-transfer pulse (pulse-frequency modulation). A current-limited precharge path brings an empty output up on wake, and a small synthesised sequencer steps the macro between power-down, wake and run. The comparator's intermediate stage keeps the latch's kickback off the high-impedance divider. A guard in the phase generator's VIN domain holds the precharge switch and the series switches off while the control rail is absent, so the battery and the control rail may come up and go down in either order. The guard's released side, brought down into the control-rail domain, is also the power-on reset (PORB). Until the guard releases, at about 1.3 to 1.4 V of VCTL or 1.2 to 1.5 V of VIN, whichever supply comes last, it holds the sequencer in power-down, the series command clear and the parallel command set, and the sequencer stops its own clock only in the full run state. The comparator, the phase generator and the power stage are laid out in Magic and simulated from their extracted layouts.
 
 ```
  VIN 3.0-3.6 V ─────┬──────────────────────┬───────────────────────────┐
@@ -12,7 +12,7 @@ hoist-pump is a SKY130 hard macro that holds a 1.2 V retention rail at up to 200
               └─────┬─────┘             │ level shifters│              │
                     │                   └─┬──▲───▲──┬───┘              │
  VOUT 1.2 V ◄───────┴───────────┬─────────│──│───│──│──────────────────┘
-                                │    CCLK │  │OUTP/OUTN │DEC
+                                │    CCLK │  │OUTP/OUTN │DEC PORB
                           ┌─────┴───┐   ┌─▼──┴─┐  │   ┌──▼────────┐
                           │ divider ├TAP┤compar│  │   │ sequencer ├──► PG
                           └─────────┘   │ ator │  │   └──┬────────┘
