@@ -216,6 +216,9 @@ Power-on bench stopped on an unconverged iterate
 A half-released guard in the power-on bench's operating point
    With VIN at 3.0 V and VCTL standing at 0.7 V, the operating point settled the guard half released, with guard_b near 0.7 V, a state that VIN coming up with VCTL at zero never reaches, and the reset never asserted. The bench starts the guard set by .ic.
 
+Time-outs on a slower machine
+   The offset bench took about 15 s of CPU a sample on this machine (``signoff sim``, tt, two samples, nothing else running), against 6.6 to 6.9 s in the CI runs of commits 1d0e05e and d86e865, and the wake bench took 5.7 minutes of CPU at tt against its 6-minute time-out, and did not finish within it on the design of commit 85e62c2. Every configuration now sets ``patience = 3``, which triples each time-out and changes no row.
+
 No CPU time from ngspice
    This ngspice build has no getrusage. Its rusage prints elapsed time, and its analysis time is wall time too (56.4 s against 49.9 s of CPU with the core shared). ``.ci/run`` prints the CPU of all its children from the shell's ``times``, and ``runs/record_cpu.py`` times each tool from the creation of its log to its last write, because signoff writes the deck and the command file when it queues a run.
 
